@@ -1,0 +1,3 @@
+* stub
+.subckt bias vbn vbp out vss
+.ends bias

@@ -1,0 +1,3 @@
+* stub
+.subckt comparator anode out vbn cmp vss
+.ends comparator
