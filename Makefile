@@ -1,0 +1,59 @@
+# ==============================================================================
+# Makefile   Benches, tests and sign-off of odiode
+# ==============================================================================
+
+CONFIG  ?= signoff/odiode.toml
+CORNER  ?= tt
+TEMP    ?=
+SIGNOFF ?= signoff
+TCLSH   ?= tclsh
+
+# corner names of the sign-off configuration
+corner.tt = tt
+corner.ss = ss_cold
+corner.ff = ff_hot
+corner.ss_cold = ss_cold
+corner.ff_hot  = ff_hot
+signoff_corner = $(or $(corner.$(CORNER)),$(error unknown CORNER '$(CORNER)': use tt, ss or ff))
+temperature = $(if $(TEMP),--at temp=$(TEMP))
+
+.PHONY: sim coldstart offset quiescent bias test unit signoff clean
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+sim:
+	$(SIGNOFF) sim $(CONFIG) rectify --corner $(signoff_corner) --at amp=2.75 --at rload=20000 $(temperature)
+
+coldstart:
+	$(SIGNOFF) sim $(CONFIG) coldstart --corner $(signoff_corner) $(temperature)
+
+quiescent:
+	$(SIGNOFF) sim $(CONFIG) quiescent --corner $(signoff_corner) $(temperature)
+
+bias:
+	$(SIGNOFF) sim $(CONFIG) bias --corner $(signoff_corner) $(temperature)
+
+offset:
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 --seed 0
+	$(TCLSH) measure/samples.tcl build/signoff/odiode.sim.offset/spec/values.csv offset_mv
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: unit signoff
+
+unit:
+	$(TCLSH) tests/all.tcl
+
+signoff:
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build spec

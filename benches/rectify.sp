@@ -1,0 +1,86 @@
+odiode rectify bench
+* ==============================================================================
+* rectify.sp   Settled rectification at one amplitude and load
+* ==============================================================================
+
+.include ../cells/odiode.spice
+
+.param amp   = 2.75
+.param rload = 20k
+.param freq  = 500
+.param rsrc  = 1k
+.param cbuf  = 10u
+.param vpre  = 2.2
+
+* generator, floating behind its source resistance
+vgen   gen_p inn   sin(0 {amp} {freq})
+rsrc   gen_p gen_s {rsrc}
+vsense gen_s inp   0
+
+* rectifier and its external buffer
+xdut   inp inn out 0 odiode
+vbuf   out buf 0
+cbuf   buf 0 {cbuf}
+rload  buf 0 {rload}
+.ic v(buf)={vpre}
+
+* stimulus values for the control section
+vprobe_amp  probe_amp  0 {amp}
+rprobe_amp  probe_amp  0 1meg
+vprobe_freq probe_freq 0 {freq}
+rprobe_freq probe_freq 0 1meg
+
+.control
+set num_threads=1
+save v(inp) v(inn) v(out) v(buf) i(vsense) i(vbuf) v(xdut.gate) v(probe_amp) v(probe_freq)
+
+* settled buffer
+* Each run presets the buffer, simulates one period and records how far the
+* buffer moved; a secant step on that change gives the next preset.
+tran 1u 1u
+let value = v(probe_amp)[0]
+set amplitude = $&value
+let value = 1 / v(probe_freq)[0]
+set period = $&value
+let value = 0.78 * $amplitude
+set preset = $&value
+set runs = 0
+while $runs < 4
+  alterparam vpre = $preset
+  reset
+  tran 1u $period 0 2u
+  meas tran settle_start find v(buf) at=0
+  meas tran settle_end   find v(buf) at=$period
+  let change = settle_end - settle_start
+  echo "settling run $runs at $preset V moved $&change V"
+  if $runs = 0
+    let value = $preset + 0.04 * $amplitude
+  else
+    let value = $preset - change * ($preset - $last_preset) / (change - $last_change)
+  end
+  set last_preset = $preset
+  set last_change = $&change
+  set preset = $&value
+  let runs = $runs + 1
+  set runs = $&runs
+end
+
+* measured run, last of four periods
+alterparam vpre = $preset
+reset
+let value = 4 * $period
+set stop = $&value
+let value = 3 * $period - 20u
+set start = $&value
+tran 1u $stop $start 2u
+echo "measured run preset at $preset V"
+let vin  = v(inp) - v(inn)
+let iin  = i(vsense)
+let vout = v(out)
+let iout = i(vbuf)
+let gate = v(xdut.gate)
+set wr_singlescale
+set wr_vecnames
+wrdata rectify.dat vin iin vout iout gate
+.endc
+.end

@@ -1,0 +1,41 @@
+odiode restart bench
+* ==============================================================================
+* restart.sp   Restart from a decayed buffer with the gate left high
+* ==============================================================================
+* The vibration pauses with the switch off, the load drains the buffer to
+* 0.6 V and the bias stops, leaving the gate at out. The switch body diode is
+* modelled as the kit's vertical PNP, so that charge through it is mostly lost
+* to the substrate as in silicon.
+
+.include ../cells/odiode.spice
+.include body_pnp.spice
+
+.param amp   = 2.0
+.param freq  = 500
+.param rsrc  = 1k
+.param cbuf  = 100n
+.param rload = 50k
+.param vleft = 0.6
+
+* generator, floating behind its source resistance
+vgen  gen_p inn   sin(0 {amp} {freq})
+rsrc  gen_p inp   {rsrc}
+
+* rectifier into the decayed buffer
+xdut  inp inn out 0 odiode_pnp
+cbuf  out 0 {cbuf}
+rload out 0 {rload}
+.ic v(out)={vleft} v(xdut.gate)={vleft}
+
+.control
+set num_threads=1
+save v(out) v(xdut.gate) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+tran 2u 30m 0 5u
+let vout  = v(out)
+let gate  = v(xdut.gate)
+let ibias = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+set wr_singlescale
+set wr_vecnames
+wrdata restart.dat vout gate ibias
+.endc
+.end
