@@ -20,11 +20,11 @@ cbuf  out 0 {cbuf}
 
 .control
 set num_threads=1
-save v(out) v(xdut.gate) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(out) v(xdut.gate) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 5u 70m 0 10u
 let vout  = v(out)
 let gate  = v(xdut.gate)
-let ibias = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ibias = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 set wr_singlescale
 set wr_vecnames
 wrdata coldstart.dat vout gate ibias

@@ -29,11 +29,11 @@ rload out 0 {rload}
 
 .control
 set num_threads=1
-save v(out) v(xdut.gate) @m.xdut.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(out) v(xdut.gate) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 tran 2u 30m 0 5u
 let vout  = v(out)
 let gate  = v(xdut.gate)
-let ibias = @m.xdut.xbias.xmref.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ibias = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 set wr_singlescale
 set wr_vecnames
 wrdata restart.dat vout gate ibias
