@@ -20,6 +20,7 @@ rhold hold out 10
 set num_threads=1
 save v(out) i(vhold)
 tran 5u 5m 0 10u
-meas tran iq_ua avg par('-i(vhold)*1e6') from=4m to=5m
+let supply = -i(vhold) * 1e6
+meas tran iq_ua avg supply from=4m to=5m
 .endc
 .end
