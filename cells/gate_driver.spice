@@ -16,7 +16,7 @@ xmn1  drive  cmp  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 * Second inverter
 * ------------------------------------------------------------------------------
 * The pull-up draws its current from eight bias units, so the gate cannot rise
-* before the bias has started. 0.6 uA at tt charges the switch gate to out/2
+* before the bias has started. 0.7 uA at tt charges the switch gate to out/2
 * in about 0.3 us.
 
 xmp2  gate  drive  supply  out  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=0.5
