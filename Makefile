@@ -17,7 +17,7 @@ corner.ff_hot  = ff_hot
 signoff_corner = $(or $(corner.$(CORNER)),$(error unknown CORNER '$(CORNER)': use tt, ss or ff))
 temperature = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim coldstart offset quiescent bias test unit signoff clean
+.PHONY: sim coldstart offset quiescent bias restart test unit signoff corners clean
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -35,6 +35,9 @@ quiescent:
 bias:
 	$(SIGNOFF) sim $(CONFIG) bias --corner $(signoff_corner) $(temperature)
 
+restart:
+	$(SIGNOFF) sim $(CONFIG) restart --corner $(signoff_corner) $(temperature)
+
 offset:
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 --seed 0
 	$(TCLSH) measure/samples.tcl build/signoff/odiode.sim.offset/spec/values.csv offset_mv
@@ -43,7 +46,7 @@ offset:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: unit signoff
+test: unit signoff corners
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -53,6 +56,14 @@ signoff:
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
+	done; exit $$status
+
+# Rows whose locked entry gives no reason to ignore the corner supply, judged
+# one corner at a time.
+corners:
+	@status=0; for corner in tt ss_cold ff_hot; do \
+	  echo "== signoff sim rectify coldstart at $$corner"; \
+	  $(SIGNOFF) sim $(CONFIG) rectify coldstart --corner $$corner || status=1; \
 	done; exit $$status
 
 clean:

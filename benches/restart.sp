@@ -22,6 +22,7 @@ vgen  gen_p inn   sin(0 {amp} {freq})
 rsrc  gen_p inp   {rsrc}
 
 * rectifier into the decayed buffer
+* A row may set vleft to 0 and rload out of reach for a cold start.
 xdut  inp inn out 0 odiode_pnp
 cbuf  out 0 {cbuf}
 rload out 0 {rload}
@@ -36,6 +37,6 @@ let gate  = v(xdut.gate)
 let ibias = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
 set wr_singlescale
 set wr_vecnames
-wrdata restart.dat vout gate ibias
+wrdata start.dat vout gate ibias
 .endc
 .end
