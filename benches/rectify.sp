@@ -11,6 +11,8 @@ odiode rectify bench
 .param rsrc  = 1k
 .param cbuf  = 10u
 .param vpre  = 2.2
+.param shift = 0
+.param search_shift = 0
 
 * generator, floating behind its source resistance
 vgen   gen_p inn   sin(0 {amp} {freq})
@@ -29,10 +31,14 @@ vprobe_amp  probe_amp  0 {amp}
 rprobe_amp  probe_amp  0 1meg
 vprobe_freq probe_freq 0 {freq}
 rprobe_freq probe_freq 0 1meg
+vprobe_shift probe_shift 0 {shift}
+rprobe_shift probe_shift 0 1meg
+vprobe_search probe_search 0 {search_shift}
+rprobe_search probe_search 0 1meg
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(out) v(buf) i(vsense) i(vbuf) v(xdut.gate) v(probe_amp) v(probe_freq)
+save v(inp) v(inn) v(out) v(buf) i(vsense) i(vbuf) v(xdut.gate) v(probe_amp) v(probe_freq) v(probe_shift) v(probe_search)
 
 * settled buffer
 * Each run presets the buffer, simulates one period and records how far the
@@ -42,7 +48,9 @@ let value = v(probe_amp)[0]
 set amplitude = $&value
 let value = 1 / v(probe_freq)[0]
 set period = $&value
-let value = 0.78 * $amplitude
+let value = v(probe_shift)[0]
+set shift = $&value
+let value = 0.78 * $amplitude + v(probe_search)[0]
 set preset = $&value
 set runs = 0
 while $runs < 4
@@ -66,6 +74,10 @@ while $runs < 4
 end
 
 * measured run, last of four periods
+* A nonzero shift moves the preset off the settled value, to show how little
+* the figures depend on it.
+let value = $preset + $shift
+set preset = $&value
 alterparam vpre = $preset
 reset
 let value = 4 * $period
