@@ -40,7 +40,7 @@ restart:
 
 offset:
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 --seed 0
-	$(TCLSH) measure/samples.tcl build/signoff/odiode.sim.offset/spec/values.csv offset_mv
+	$(TCLSH) measure/samples.tcl offset_mv build/signoff/odiode.sim.offset/spec/offset/*/post.log
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -1,47 +1,46 @@
 # ==============================================================================
-# samples.tcl   Mean and spread of a row's mismatch samples
+# samples.tcl   Mean and spread of a figure over mismatch runs
 # ==============================================================================
 
-package require csv
+namespace eval samples {
+    variable number_form {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
+}
 
-namespace eval samples {}
-
-# Returns a dict of count, mean, sigma, low and high (mean -+ 3 sigma).
-proc samples::summary {path row} {
+# Returns the one value that a run's log prints under the name.
+proc samples::value {path name} {
+    variable number_form
     if {![file readable $path]} {
-        error "no table $path"
+        error "no log $path"
     }
     set stream [open $path]
-    set header [csv::split [gets $stream]]
-    set row_column [lsearch -exact $header row]
-    set value_column [lsearch -exact $header value]
-    if {$row_column < 0 || $value_column < 0} {
-        close $stream
-        error "$path has no row and value columns"
-    }
-
-    set values {}
+    set found {}
     while {[gets $stream line] >= 0} {
-        if {$line eq ""} {
-            continue
+        if {[regexp "^\\s*$name\\s*=\\s*(\\S+)\\s*$" $line -> text]} {
+            if {![regexp $number_form $text]} {
+                close $stream
+                error "$path prints $name = $text, which is no number"
+            }
+            lappend found $text
         }
-        set fields [csv::split $line]
-        if {[lindex $fields $row_column] ne $row} {
-            continue
-        }
-        set text [lindex $fields $value_column]
-        if {![regexp {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$} $text]} {
-            close $stream
-            error "$row has a value '$text' that is no number"
-        }
-        lappend values $text
     }
     close $stream
+    if {[llength $found] != 1} {
+        error "$path prints $name [llength $found] times, not once"
+    }
+    return [lindex $found 0]
+}
 
+# Returns a dict of count, mean, sigma, low and high (mean -+ 3 sigma).
+proc samples::summary {name paths} {
+    set values {}
+    foreach path $paths {
+        lappend values [value $path $name]
+    }
     set count [llength $values]
     if {$count < 2} {
-        error "$row has $count samples in $path, at least 2 are needed"
+        error "$count runs of $name, at least 2 are needed"
     }
+
     set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
     set squares 0.0
     foreach value $values {
@@ -53,8 +52,12 @@ proc samples::summary {path row} {
 }
 
 if {[info script] eq $::argv0} {
-    if {[llength $argv] != 2 || [catch {samples::summary {*}$argv} result]} {
-        puts "Error: [expr {[llength $argv] == 2 ? $result : {usage: tclsh samples.tcl VALUES_CSV ROW}}]"
+    if {[llength $argv] < 1} {
+        puts "Error: usage: tclsh samples.tcl NAME LOG..."
+        exit 1
+    }
+    if {[catch {samples::summary [lindex $argv 0] [lrange $argv 1 end]} result]} {
+        puts "Error: $result"
         exit 1
     }
     dict for {name value} $result {
