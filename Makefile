@@ -58,12 +58,15 @@ signoff:
 	  $(SIGNOFF) run $$config || status=1; \
 	done; exit $$status
 
-# Rows whose locked entry gives no reason to ignore the corner supply, judged
-# one corner at a time.
+# Every bench at every corner, one corner at a time. This judges the rows whose
+# locked entry gives no reason to ignore the corner supply, and holds the rows
+# set at one corner to the other two as well.
+BENCHES = rectify coldstart quiescent offset bias restart coldstart_pnp
+
 corners:
 	@status=0; for corner in tt ss_cold ff_hot; do \
-	  echo "== signoff sim rectify coldstart at $$corner"; \
-	  $(SIGNOFF) sim $(CONFIG) rectify coldstart --corner $$corner || status=1; \
+	  echo "== signoff sim at $$corner"; \
+	  $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $$corner --out build/corners || status=1; \
 	done; exit $$status
 
 clean:
