@@ -73,9 +73,10 @@ most 1.15 % of forward charge at any corner.
 The first quiescent run at ss_cold read 1.50 uA from a 1.6 V buffer, four
 times the tt figure. Its operating point had picked the comparator's on state,
 which holds at idle because the turn-off trip is negative: with the switch on,
-the converter's leakage pulls anode only 0.15 mV below out. The bench now
+the converter's leakage pulls anode only 0.3 mV below out. The bench now
 starts gate and cmp at out for ``iq_ua``, as after the last turn-off of a
 stopping vibration (0.217 uA at ss_cold), and reports ``iq_on_ua`` from a second
 run started in the on state. At tt and ff_hot the on state releases by itself
 within the 5 ms run; at ss_cold it holds and draws 1.50 uA. A buffer charged
-from elsewhere while the input is idle can reach that state. This is open.
+from elsewhere while the input is idle may reach that state, which was not
+simulated. This is open.
