@@ -65,7 +65,7 @@ refers that to the input as a few mV per volt of buffer. The anode-side width
 ratio is set for the 1.6 V buffer, which limits the +3 sigma trip. A PMOS-input
 gain stage held the spread to 2 mV in a scratch run but was 5.8 us slow at ss,
 so it was not taken. The more negative trip costs reverse charge, which is at
-most 1.15 % of forward charge at any corner.
+most 1.19 % of forward charge at any corner.
 
 7. Switch left on at idle, ss_cold
 ==================================

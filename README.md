@@ -50,7 +50,7 @@ that name extracted transistors are still open. They come from
 | efficiency_low_amplitude | 2.0 V, 50 kOhm | at least 75 % | 95.6 % | ff_hot | met on schematic, judged by `make corners` |
 | cold_start | 100 nF, 2.0 V, 168 Hz, 2.05 kOhm | at most 60 ms | 1.42 ms | ss_cold | met on schematic, judged by `make corners` |
 | reverse_high_amplitude | 2.75 V, 20 kOhm | at most 5 % | 0.55 % | ff_hot | met on schematic, judged by `make corners` |
-| reverse_low_amplitude | 2.0 V, 50 kOhm | at most 5 % | 1.15 % | ff_hot | met on schematic, judged by `make corners` |
+| reverse_low_amplitude | 2.0 V, 50 kOhm | at most 5 % | 1.19 % | ff_hot | met on schematic, judged by `make corners` |
 | quiescent_current | buffer held at 2.75 V | at most 2 uA | 0.349 uA | tt | met |
 | comparator_offset | 30 samples, 3 sigma | within 30 mV | -15.2 to -3.3 mV | tt | met |
 | model_agreement | 2.75 V, 20 kOhm | within 3 points | none | tt | open, no model yet |
