@@ -6,8 +6,8 @@ The plan was reviewed before any circuit existed, by reviewers who were given
 only the requirements and the plan, and a second reading of the plan followed
 later. Each finding below keeps its failing case, its severity, the fix in the
 design, the test or run that covers it and the result so far. Every figure is
-from the schematic and names the command that made it, run at commit 2f2e935
-or later with the circuits unchanged since.
+from the schematic and names the command that made it, run between commits
+2f2e935 and 887e47f, which leave the circuits unchanged.
 
 1. Findings
 ===========

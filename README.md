@@ -40,8 +40,9 @@ The table below gives every row of the specification with its worst figure over
 the corners it names. All figures are from the schematic (transistors with
 junction areas and estimated wire loads); no block is drawn yet, so the rows
 that name extracted transistors are still open. They come from
-`signoff run signoff/odiode.toml` and `make corners` at commit 2f2e935,
-2026-12-21, except the model row, which has no figure yet.
+one `make test` run (`signoff run signoff/odiode.toml`, then `make corners`)
+in a clean clone of commit 887e47f on 2026-12-22, except the model row, which
+has no figure yet.
 
 | Row | Condition | Limit | Worst figure | Corner | Status |
 |-----|-----------|-------|--------------|--------|--------|
