@@ -60,8 +60,13 @@ The findings and their coverage are listed in the following table.
        ff_hot. Rectify at tt, 2.75 V counts 2 turn-ons a period with sources
        of 1 kOhm, 2.05 kOhm and 5 kOhm and with a 1 MOhm load (``signoff sim
        signoff/odiode.toml rectify --corner tt --at amp=2.75 --at rsrc=...``
-       or ``--at rload=1e6``). The runs at the extreme mismatch samples are
-       not made yet.
+       or ``--at rload=1e6``). With ``--samples 30`` added, every sample
+       counts 2 at the three sources. At 1 MOhm, 23 samples count 2, and in
+       the other 7 the secant search overshoots the settled buffer, so the
+       measured period has no pulse and the drift gate refuses the run
+       (drift near -0.6 mV). Runs at the single extreme offset samples were
+       not made, because a rectify sample draws other mismatch than the
+       offset sample of the same seed.
    * - DR4
      - Input pairs of 8 um2 give a sigma of 6 to 7.5 mV and fail the offset
        row for some seed sets.
