@@ -65,8 +65,8 @@ The findings and their coverage are listed in the following table.
        the other 7 the secant search overshoots the settled buffer, so the
        measured period has no pulse and the drift gate refuses the run
        (drift near -0.6 mV). Runs at the single extreme offset samples were
-       not made, because a rectify sample draws other mismatch than the
-       offset sample of the same seed.
+       not made, because the two benches' netlists differ and a seed need
+       not give the same draw in both.
    * - DR4
      - Input pairs of 8 um2 give a sigma of 6 to 7.5 mV and fail the offset
        row for some seed sets.
