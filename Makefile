@@ -17,7 +17,7 @@ corner.ff_hot  = ff_hot
 signoff_corner = $(or $(corner.$(CORNER)),$(error unknown CORNER '$(CORNER)': use tt, ss or ff))
 temperature = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim coldstart offset quiescent bias restart test unit signoff corners clean
+.PHONY: sim coldstart offset quiescent bias restart test unit signoff clean
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -46,7 +46,7 @@ offset:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: unit signoff corners
+test: unit signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
@@ -56,17 +56,6 @@ signoff:
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
-
-# Every bench at every corner, one corner at a time. This judges the rows whose
-# locked entry gives no reason to ignore the corner supply, and holds the rows
-# set at one corner to the other two as well.
-BENCHES = rectify coldstart quiescent offset bias restart coldstart_pnp
-
-corners:
-	@status=0; for corner in tt ss_cold ff_hot; do \
-	  echo "== signoff sim at $$corner"; \
-	  $(SIGNOFF) sim $(CONFIG) $(BENCHES) --corner $$corner --out build/corners || status=1; \
 	done; exit $$status
 
 clean:

@@ -21,7 +21,7 @@ cbuf  out  0    1u
 xbias    vbn    vbp  out   0    bias
 xcmp     anode  out  vbn   cmp  0     comparator
 xdrv     cmp    vbp  gate  out  0     gate_driver
-xswitch  out    gate out              pass_switch
+xswitch  out    gate out   0          pass_switch
 
 * ------------------------------------------------------------------------------
 * Anode stimulus
