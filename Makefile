@@ -7,6 +7,9 @@ CORNER  ?= tt
 TEMP    ?=
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
+MAGIC   ?= magic
+MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS   = converter pass_switch comparator gate_driver bias
 
 # corner names of the sign-off configuration
 corner.tt = tt
@@ -17,7 +20,7 @@ corner.ff_hot  = ff_hot
 signoff_corner = $(or $(corner.$(CORNER)),$(error unknown CORNER '$(CORNER)': use tt, ss or ff))
 temperature = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim coldstart offset quiescent bias restart test unit signoff clean
+.PHONY: sim coldstart offset quiescent bias restart layout test unit signoff clean
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -41,6 +44,20 @@ restart:
 offset:
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 --seed 0
 	$(TCLSH) measure/samples.tcl offset_mv build/signoff/odiode.sim.offset/spec/offset/*/post.log
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+# Each script draws one cell into build/layout and writes its .mag and .gds.
+# Magic exits 0 after a script error, so a missing GDS is the failure.
+
+layout: $(BLOCKS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "error: $* wrote no GDS" >&2; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -13,6 +13,7 @@ odiode rectify bench
 .param vpre  = 2.2
 .param shift = 0
 .param search_shift = 0
+.param periods = 1
 
 * generator, floating behind its source resistance
 vgen   gen_p inn   sin(0 {amp} {freq})
@@ -35,14 +36,19 @@ vprobe_shift probe_shift 0 {shift}
 rprobe_shift probe_shift 0 1meg
 vprobe_search probe_search 0 {search_shift}
 rprobe_search probe_search 0 1meg
+vprobe_periods probe_periods 0 {periods}
+rprobe_periods probe_periods 0 1meg
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(out) v(buf) i(vsense) i(vbuf) v(xdut.gate) v(probe_amp) v(probe_freq) v(probe_shift) v(probe_search)
+save v(inp) v(inn) v(out) v(buf) i(vsense) i(vbuf) v(xdut.gate) v(probe_amp) v(probe_freq) v(probe_shift) v(probe_search) v(probe_periods)
 
 * settled buffer
 * Each run presets the buffer, simulates one period and records how far the
-* buffer moved; a secant step on that change gives the next preset.
+* buffer moved. The change falls as the preset rises, with a kink where the
+* switch stops conducting at light load, so a plain secant can overshoot.
+* The runs step by 4 % of the amplitude until the change has changed sign,
+* then keep that bracket and step by regula falsi with the Illinois halving.
 tran 1u 1u
 let value = v(probe_amp)[0]
 set amplitude = $&value
@@ -50,10 +56,17 @@ let value = 1 / v(probe_freq)[0]
 set period = $&value
 let value = v(probe_shift)[0]
 set shift = $&value
+let value = v(probe_periods)[0]
+set periods = $&value
 let value = 0.78 * $amplitude + v(probe_search)[0]
 set preset = $&value
+let value = 0.04 * $amplitude
+set step = $&value
 set runs = 0
-while $runs < 4
+set below = 0
+set above = 0
+set side = 0
+while $runs < 16
   alterparam vpre = $preset
   reset
   tran 1u $period 0 2u
@@ -61,26 +74,54 @@ while $runs < 4
   meas tran settle_end   find v(buf) at=$period
   let change = settle_end - settle_start
   echo "settling run $runs at $preset V moved $&change V"
-  if $runs = 0
-    let value = $preset + 0.04 * $amplitude
-  else
-    let value = $preset - change * ($preset - $last_preset) / (change - $last_change)
-  end
-  set last_preset = $preset
-  set last_change = $&change
-  set preset = $&value
   let runs = $runs + 1
   set runs = $&runs
+  if abs(change) < 10u
+    break
+  end
+
+  * bracket ends
+  if change > 0
+    if $side = 1 and $above = 1
+      let value = $high_change / 2
+      set high_change = $&value
+    end
+    set low = $preset
+    set low_change = $&change
+    set below = 1
+    set side = 1
+  else
+    if $side = 2 and $below = 1
+      let value = $low_change / 2
+      set low_change = $&value
+    end
+    set high = $preset
+    set high_change = $&change
+    set above = 1
+    set side = 2
+  end
+
+  * next preset
+  if $below = 1 and $above = 1
+    let value = $low - $low_change * ($high - $low) / ($high_change - $low_change)
+  else
+    if $below = 1
+      let value = $preset + $step
+    else
+      let value = $preset - $step
+    end
+  end
+  set preset = $&value
 end
 
-* measured run, last of four periods
+* measured run, the last periods after three
 * A nonzero shift moves the preset off the settled value, to show how little
 * the figures depend on it.
 let value = $preset + $shift
 set preset = $&value
 alterparam vpre = $preset
 reset
-let value = 4 * $period
+let value = (3 + $periods) * $period
 set stop = $&value
 let value = 3 * $period - 20u
 set start = $&value

@@ -55,13 +55,4 @@ xmrelease kick  vbp   out  out  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=8
 * 200 fF, over ten times the gate coupling of xminject to out
 xhold     kick  vss   sky130_fd_pr__cap_mim_m3_1  w=10  l=10
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* vbp runs between shields on out, so its wire load goes to out. A load to vss
-* draws the ramp's displacement current through xmp2 and can start the loop
-* without its start-up leg at ff, 85 C.
-
-cw_vbn  vbn  vss  15f
-cw_vbp  vbp  out  15f
 .ends bias

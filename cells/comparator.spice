@@ -7,18 +7,19 @@
 * ------------------------------------------------------------------------------
 * Common-gate input pair
 * ------------------------------------------------------------------------------
-* Each PMOS sits in its own n-well tied to its source. The anode side is 1.14
-* times wider, which moves the turn-off trip about 5 mV negative. The trip still
-* rises by about 5 mV from a 3.3 V to a 1.6 V buffer at tt, because the sense
-* node trips near one threshold above vss while the diode drain follows out, so
-* the ratio is set for the 1.6 V case.
+* Each PMOS sits in its own n-well tied to its source. Both drains sit one
+* PMOS threshold below out at the trip, because the gain stage is a PMOS from
+* out, so the trip stays put as the buffer moves. The anode side is 33/36 as
+* wide, which places the turn-off trip about 1 mV above zero: the switch then
+* opens before the current reverses, also at idle and at light load, and the
+* anode jump after turn-off stays far below the turn-on trip.
 
-* 82 um2, anode side, drain is the stage output
-xmpa   sense   common  anode  anode  sky130_fd_pr__pfet_g5v0d10v5  w=20.5  l=4  nf=2
-+ ad=6.15  as=12.3  pd=21.7  ps=43.4
-* 72 um2, out side, diode
-xmpo   common  common  out    out    sky130_fd_pr__pfet_g5v0d10v5  w=18    l=4  nf=2
-+ ad=5.4   as=10.8  pd=19.2  ps=38.4
+* 264 um2, anode side, drain is the stage output
+xmpa   sense   common  anode  anode  sky130_fd_pr__pfet_g5v0d10v5  w=33  l=8  nf=4
++ ad=10.8  as=16.2  pd=38.4  ps=57.6
+* 288 um2, out side, diode; the pair sets an offset sigma of about 1.3 mV
+xmpo   common  common  out    out    sky130_fd_pr__pfet_g5v0d10v5  w=36  l=8  nf=4
++ ad=10.8  as=16.2  pd=38.4  ps=57.6
 
 * Sinks of four strings, each two bias units in series, give 64 um2 a side at
 * two units of current, so the sinks add about 1 mV of offset sigma.
@@ -65,7 +66,7 @@ xmno4b  common4  vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 * While cmp is high (switch off) seven more units load the anode side, so the
 * anode must rise until that side carries 4.5 times the out-side current.
 * Switching a current here, ahead of the common-gate gain, gives a turn-on trip
-* of 70 to 95 mV and leaves the turn-off trip alone.
+* of 80 to 120 mV and leaves the turn-off trip alone.
 
 xmhs  sense  cmp  extra  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
@@ -88,17 +89,37 @@ xmh7  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 * ------------------------------------------------------------------------------
 * Gain stage
 * ------------------------------------------------------------------------------
-* small input, to keep the common-gate output node fast
-xmg  cmp  sense   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1   l=1
-+ ad=0.6  as=0.6   pd=3.2   ps=3.2
-* load mirrors the out-side current, drawn only while the switch conducts
-xml  cmp  common  out  out  sky130_fd_pr__pfet_g5v0d10v5  w=18  l=4  nf=2
-+ ad=5.4  as=10.8  pd=19.2  ps=38.4
+* PMOS from out, so it trips with sense near common
+xmg   level  sense  out  out  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=1
++ ad=1.2  as=1.2  pd=5.2  ps=5.2
+xml   level  vbn    vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+
+* The one-unit load pulls level down slowly, and the anode drops by 80 mV
+* as the switch closes. xmlf latches level low once rise moves, so that drop
+* cannot flip a half-made decision back into a second turn-on.
+xmlf  level  rise   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+
+* ------------------------------------------------------------------------------
+* Output inverters
+* ------------------------------------------------------------------------------
+* weak pull-up, so rise moves only once level is well down
+xmi1p  rise  level  out  out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmi1n  rise  level  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=1
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+
+xmi2p  cmp   rise   out  out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmi2n  cmp   rise   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
 
 * ------------------------------------------------------------------------------
 * Wire loads
 * ------------------------------------------------------------------------------
 cw_sense   sense   vss  5f
-cw_common  common  vss  5f
+cw_common  common  vss  8f
+cw_level   level   vss  3f
 cw_cmp     cmp     vss  8f
 .ends comparator

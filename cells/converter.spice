@@ -19,9 +19,4 @@ xmn1 inp inn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10
 * 30 ohm at 2.3 V drive
 xmn2 inn inp vss vss sky130_fd_pr__nfet_g5v0d10v5 w=100 l=0.5 nf=10
 + ad=30 as=36 pd=106 ps=127.2
-
-* wire loads
-cw_inp   inp   vss 60f
-cw_inn   inn   vss 60f
-cw_anode anode vss 40f
 .ends converter

@@ -65,9 +65,4 @@ xmfd    dead    alive  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=1
 xmhold  gate    dead   vss  vss  sky130_fd_pr__nfet_05v0_nvt   w=1  l=4
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_drive  drive  vss  3f
-cw_gate   gate   vss  10f
 .ends gate_driver

@@ -4,8 +4,12 @@
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
-wave::main {FILE PERIOD} {
-    lassign $argv path period
+wave::main {FILE PERIOD PERIODS} {
+    lassign $argv path period count
     set period [wave::number PERIOD $period positive]
-    wave::rectify [wave::load $path {vin iin vout iout gate}] $period
+    set count [wave::number PERIODS $count positive]
+    if {$count != int($count)} {
+        wave::fail "PERIODS must be a whole number, got $count"
+    }
+    wave::rectify [wave::load $path {vin iin vout iout gate}] $period [expr {int($count)}]
 }

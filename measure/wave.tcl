@@ -257,8 +257,12 @@ proc wave::gate_margin {data} {
     }
 }
 
-proc wave::gate_falls {data period} {
-    lassign [window $data $period] first last
+# Falls in one period, skip periods before the end of the data
+proc wave::gate_falls {data period {skip 0}} {
+    lassign [window $data [expr {($skip + 1) * $period}]] first last
+    if {$skip > 0} {
+        lassign [window $data [expr {$skip * $period}]] last
+    }
     set count 0
     foreach crossing [crossings [dict get $data time] [gate_margin $data]] {
         lassign $crossing time position direction
@@ -267,6 +271,15 @@ proc wave::gate_falls {data period} {
         }
     }
     return $count
+}
+
+# Most and fewest turn-ons in any one of the last count periods
+proc wave::pulse_range {data period count} {
+    set counts {}
+    for {set skip 0} {$skip < $count} {incr skip} {
+        lappend counts [gate_falls $data $period $skip]
+    }
+    list [tcl::mathfunc::max {*}$counts] [tcl::mathfunc::min {*}$counts]
 }
 
 proc wave::average {data name period} {
@@ -339,24 +352,37 @@ proc wave::reverse {data period} {
     expr {100.0 * $backward / $forward}
 }
 
-proc wave::rectify {data period} {
+# At light load the switch may fire in some half waves only, so the figures
+# can be taken over several periods. Pulses are then the most in any one
+# period, and the drift is the mean drift a period.
+proc wave::rectify {data period {count 1}} {
     variable drift_limit_mv
-    set efficiency [efficiency $data $period]
-    set reverse [reverse $data $period]
-    set level [average $data vout $period]
-    set pulses [gate_falls $data $period]
-    set drift [drift $data vout $period]
+    set span [expr {$count * $period}]
+    set efficiency [efficiency $data $span]
+    set reverse [reverse $data $span]
+    set level [average $data vout $span]
+    lassign [pulse_range $data $period $count] pulses fewest
+    set drift [expr {[drift $data vout $span] / $count}]
 
     if {abs($drift) > $drift_limit_mv} {
-        set note [format "out drifted %.3f mV over the measured period, no figure" $drift]
+        if {$count == 1} {
+            set note [format "out drifted %.3f mV over the measured period, no figure" $drift]
+        } else {
+            set note [format "out drifted %.3f mV a period over %d measured periods, no figure" \
+                          $drift $count]
+        }
         return [dict create figures [list drift_mv $drift] notes [list $note]]
     }
-    dict create notes {} figures [list \
+    set figures [list \
         efficiency_pct $efficiency \
         reverse_pct    $reverse \
         vout_v         $level \
-        pulses         $pulses \
-        drift_mv       $drift]
+        pulses         $pulses]
+    if {$count > 1} {
+        lappend figures pulses_fewest $fewest
+    }
+    lappend figures drift_mv $drift
+    dict create notes {} figures $figures
 }
 
 # ------------------------------------------------------------------------------
@@ -415,8 +441,10 @@ proc wave::gate_early {data} {
     return $peak
 }
 
-proc wave::coldstart {data period level} {
-    set pulses [gate_falls $data $period]
+# With no load the buffer droops only by the quiescent current, so the switch
+# may rightly stay off for a few periods; count pulses over the last count.
+proc wave::coldstart {data period level {count 1}} {
+    set pulses [gate_falls $data [expr {$count * $period}]]
     set early [gate_early $data]
     set start [start_time $data $level]
 
@@ -426,7 +454,11 @@ proc wave::coldstart {data period level} {
                            [lindex [dict get $data vout] end] $level]
     }
     if {$pulses == 0} {
-        lappend notes "gate has no falling crossing in the last period, no start_ms"
+        if {$count == 1} {
+            lappend notes "gate has no falling crossing in the last period, no start_ms"
+        } else {
+            lappend notes "gate has no falling crossing in the last $count periods, no start_ms"
+        }
     }
     set figures {}
     if {![llength $notes]} {

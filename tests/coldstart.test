@@ -65,53 +65,66 @@ test coldstart-nobias "a bias current ending at zero is refused" -body {
 # ------------------------------------------------------------------------------
 
 test coldstart-script-dip "script prints every figure of a start" -body {
-    testing::expect [testing::run coldstart.tcl [testing::case coldstart_dip] 6e-3 1.6] 0 [list \
+    testing::expect [testing::run coldstart.tcl [testing::case coldstart_dip] 6e-3 1.6 1] 0 [list \
         [list start_ms [expr {1e3 * $start_s}] 1e-4] \
         {last_pulses 2 0} \
         [list gate_early_v $early_v 1e-9]]
 } -result ok
 
 test coldstart-script-fallback "out falling back below 1.6 V gives no start" -body {
-    testing::expect [testing::run coldstart.tcl [testing::case coldstart_fallback] 6e-3 1.6] 0 [list \
+    testing::expect [testing::run coldstart.tcl [testing::case coldstart_fallback] 6e-3 1.6 1] 0 [list \
         {last_pulses 2 0} \
         [list gate_early_v $early_v 1e-9] \
         {note "out ends at 1.4 V, below the 1.6 V level, no start_ms"}]
 } -result ok
 
 test coldstart-script-idle "no gate pulse in the last period gives no start" -body {
-    testing::expect [testing::run coldstart.tcl [testing::case coldstart_idle] 6e-3 1.6] 0 [list \
+    testing::expect [testing::run coldstart.tcl [testing::case coldstart_idle] 6e-3 1.6 1] 0 [list \
         {last_pulses 0 0} \
         [list gate_early_v $early_v 1e-9] \
         {note "gate has no falling crossing in the last period, no start_ms"}]
 } -result ok
 
+test coldstart-script-idle-window "a pulse within the last two periods gives a start" -body {
+    testing::expect [testing::run coldstart.tcl [testing::case coldstart_idle] 6e-3 1.6 2] 0 [list \
+        [list start_ms [expr {1e3 * $start_s}] 1e-4] \
+        {last_pulses 2 0} \
+        [list gate_early_v $early_v 1e-9]]
+} -result ok
+
+test coldstart-script-periods "a fractional count of periods fails" -body {
+    testing::expect [testing::run coldstart.tcl [testing::case coldstart_dip] 6e-3 1.6 1.5] 1 {
+        {Error "PERIODS must be a whole number, got 1.5"}
+    }
+} -result ok
+
 test coldstart-script-warm "out never below the level prints a zero start" -body {
-    testing::expect [testing::run coldstart.tcl [testing::case coldstart_warm] 6e-3 1.6] 0 [list \
+    testing::expect [testing::run coldstart.tcl [testing::case coldstart_warm] 6e-3 1.6 1] 0 [list \
         {start_ms 0 0} \
         {last_pulses 2 0} \
         [list gate_early_v $early_v 1e-9]]
 } -result ok
 
 test coldstart-script-nobias "a dead bias fails" -body {
-    testing::expect [testing::run coldstart.tcl [testing::case coldstart_nobias] 6e-3 1.6] 1 {
+    testing::expect [testing::run coldstart.tcl [testing::case coldstart_nobias] 6e-3 1.6 1] 1 {
         {Error "ibias ends at 0.0 A, not positive"}
     }
 } -result ok
 
 test coldstart-script-missing "a missing file fails" -body {
-    testing::expect [testing::run coldstart.tcl [testing::case absent] 6e-3 1.6] 1 {
+    testing::expect [testing::run coldstart.tcl [testing::case absent] 6e-3 1.6 1] 1 {
         {Error "no waveform file *absent.dat"}
     }
 } -result ok
 
 test coldstart-script-garbled "a truncated row fails" -body {
-    testing::expect [testing::run coldstart.tcl [testing::case coldstart_garbled] 6e-3 1.6] 1 {
+    testing::expect [testing::run coldstart.tcl [testing::case coldstart_garbled] 6e-3 1.6 1] 1 {
         {Error "*line 33 has 3 fields, the header has 4"}
     }
 } -result ok
 
 test coldstart-script-level "a level that is not a number fails" -body {
-    testing::expect [testing::run coldstart.tcl [testing::case coldstart_dip] 6e-3 high] 1 {
+    testing::expect [testing::run coldstart.tcl [testing::case coldstart_dip] 6e-3 high 1] 1 {
         {Error "LEVEL must be a number, got 'high'"}
     }
 } -result ok

@@ -1,0 +1,295 @@
+# ==============================================================================
+# bias.tcl   Beta-multiplier bias layout
+# ==============================================================================
+
+# load reads a stale bias.mag from an earlier run, so start from nothing
+file delete -force bias.mag
+load bias -silent
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+# The kit's generators always draw around the origin, so each device is drawn
+# there and then moved out. Everything is built far from the origin and moved
+# to (0, 0) at the end.
+
+proc place {device params x y {turn 0}} {
+    set full [dict merge [sky130::${device}_defaults] $params]
+    sky130::${device}_draw $full
+    box values -100um -100um 100um 100um
+    select area
+    if {$turn} {rotate 90}
+    box values 0 0 0 0
+    move to ${x}um ${y}um
+    select clear
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect m1   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect m2   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect m2   [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect m3   [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc via3 {x y} {
+    rect m3   [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect m4   [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+}
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+# Resistor across the bottom, NMOS row above it, PMOS row on top, capacitor
+# to the right of the rows. Columns 0 and 4 hold dummies so that every mirror
+# unit has an equal neighbour on both sides.
+
+set rx    200.0
+set ry    200.0
+set yn    208.755
+set yp    213.82
+set c0    205.31
+set pitch 9.67
+set c1    [expr {$c0 + $pitch}]
+set c2    [expr {$c1 + $pitch}]
+set c3    [expr {$c2 + $pitch}]
+set c4    [expr {$c3 + $pitch}]
+set c5    [expr {$c4 + 7.67}]
+set cx    264.5
+set cy    211.7
+set top   216.9
+
+# Rings are 0.02 um wider a side than the default to keep the HV n+ implants
+# of neighbouring units 0.7 um apart
+set ring     {set_x_to_guard 0.545}
+set unit_p   [dict merge $ring {w 2 l 8 topc 0 viagb 100 viagt 100}]
+set dummy_p  [dict merge $unit_p {viasrc 0 viadrn 0 viagate 0}]
+set inject_p [dict merge $ring {w 1 l 4 topc 0 viagb 100 viagt 100 set_y_to_guard 1.025}]
+set unit_n   [dict merge $ring {w 1 l 8 topc 0 viagb 100}]
+set dummy_n  [dict merge $unit_n {viasrc 0 viadrn 0 viagate 0}]
+set sense_n  [dict merge $ring {w 1 l 4 botc 0 viagb 100}]
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+# 1,200 squares in six bars, turned to run along the block
+place sky130_fd_pr__res_high_po_0p35 {l 70 nx 6 viagl 100 viagr 100} \
+    [expr {$rx + 2.9}] [expr {$ry + 37.73}] 1
+
+place sky130_fd_pr__nfet_g5v0d10v5   $dummy_n  $c0 $yn
+place sky130_fd_pr__nfet_g5v0d10v5   $unit_n   $c1 $yn
+place sky130_fd_pr__nfet_g5v0d10v5   $unit_n   $c2 $yn
+place sky130_fd_pr__nfet_g5v0d10v5   $unit_n   $c3 $yn
+place sky130_fd_pr__nfet_g5v0d10v5   $dummy_n  $c4 $yn
+place sky130_fd_pr__nfet_05v0_nvt    $sense_n  $c5 $yn
+
+place sky130_fd_pr__pfet_g5v0d10v5   $dummy_p  $c0 $yp
+place sky130_fd_pr__pfet_g5v0d10v5   $unit_p   $c1 $yp
+place sky130_fd_pr__pfet_g5v0d10v5   $unit_p   $c2 $yp
+place sky130_fd_pr__pfet_g5v0d10v5   $unit_p   $c3 $yp
+place sky130_fd_pr__pfet_g5v0d10v5   $dummy_p  $c4 $yp
+place sky130_fd_pr__pfet_g5v0d10v5   $inject_p $c5 $yp
+
+place sky130_fd_pr__cap_mim_m3_1     {w 10 l 10} $cx $cy
+
+# ------------------------------------------------------------------------------
+# Dummies
+# ------------------------------------------------------------------------------
+# Tied on li alone, so that the gate lines can pass over them on met1
+
+foreach c [list $c0 $c4] {
+    rect li [expr {$c - 4.23}] [expr {$yp + 1.2}]   [expr {$c - 4.06}] [expr {$yp + 1.75}]
+    rect li [expr {$c + 4.06}] [expr {$yp + 1.2}]   [expr {$c + 4.23}] [expr {$yp + 1.75}]
+    rect li [expr {$c - 0.3}]  [expr {$yp - 1.75}]  [expr {$c + 0.3}]  [expr {$yp - 1.225}]
+    rect li [expr {$c - 4.23}] [expr {$yn + 0.675}] [expr {$c - 4.06}] [expr {$yn + 1.225}]
+    rect li [expr {$c + 4.06}] [expr {$yn + 0.675}] [expr {$c + 4.23}] [expr {$yn + 1.225}]
+    rect li [expr {$c - 0.3}]  [expr {$yn - 1.225}] [expr {$c + 0.3}]  [expr {$yn - 0.705}]
+}
+
+# ------------------------------------------------------------------------------
+# PMOS row
+# ------------------------------------------------------------------------------
+
+# n-well ring rails on out
+rect m1 [expr {$c0 - 4.81}] [expr {$yp + 1.72}] [expr {$c5 + 2.81}] [expr {$yp + 1.95}]
+rect m1 [expr {$c0 - 4.81}] [expr {$yp - 1.95}] [expr {$c5 + 2.81}] [expr {$yp - 1.72}]
+
+# sources up to the rail
+foreach c [list $c1 $c2 $c3] {
+    rect m1 [expr {$c + 4.03}] [expr {$yp + 1.18}] [expr {$c + 4.26}] [expr {$yp + 1.72}]
+}
+rect m1 [expr {$c5 + 2.03}] [expr {$yp + 0.68}] [expr {$c5 + 2.26}] [expr {$yp + 1.72}]
+
+# vbp gate line and the diode of xmp2
+rect m1 [expr {$c1 - 3.98}] [expr {$yp - 1.255}] [expr {$c3 + 3.98}] [expr {$yp - 1.025}]
+rect m1 [expr {$c2 - 4.26}] [expr {$yp - 1.255}] [expr {$c2 - 3.98}] [expr {$yp - 0.82}]
+
+# ------------------------------------------------------------------------------
+# NMOS row
+# ------------------------------------------------------------------------------
+
+# substrate ring rail on vss
+rect m1 [expr {$c0 - 4.81}] [expr {$yn - 1.425}] [expr {$c5 + 2.81}] [expr {$yn - 1.195}]
+
+# xmn1 source and xmsense gate to the ring
+rect li [expr {$c1 + 4.06}]  [expr {$yn + 0.675}] [expr {$c1 + 4.23}]  [expr {$yn + 1.225}]
+rect li [expr {$c5 - 0.085}] [expr {$yn + 0.705}] [expr {$c5 + 0.085}] [expr {$yn + 1.225}]
+
+# vbn gate line, from the diode of xmn1 to the source of xmsense
+rect m1 [expr {$c1 - 4.26}] [expr {$yn - 0.735}] [expr {$c1 - 3.98}] [expr {$yn - 0.345}]
+rect m1 [expr {$c1 - 3.98}] [expr {$yn - 0.735}] [expr {$c5 - 2.03}] [expr {$yn - 0.505}]
+
+# vbp line over the drains of xmn2a and xmn2b
+rect m1 [expr {$c2 - 4.26}] [expr {$yn + 0.815}] [expr {$c3 - 4.03}] [expr {$yn + 1.045}]
+rect m1 [expr {$c2 - 4.26}] [expr {$yn + 0.655}] [expr {$c2 - 4.03}] [expr {$yn + 0.815}]
+rect m1 [expr {$c3 - 4.26}] [expr {$yn + 0.655}] [expr {$c3 - 4.03}] [expr {$yn + 0.815}]
+
+# ------------------------------------------------------------------------------
+# vbp and its shields
+# ------------------------------------------------------------------------------
+# vbp runs between out on every side: a met1 slab on out fills the gap
+# between the rows, and met2 lines on out flank the vertical run to the port.
+# Its wire load must return to out, because a load to vss lets the buffer
+# ramp start the loop without the start-up leg.
+
+set xv [expr {$c2 - 4.145}]
+
+rect m1 [expr {$c1 - 3.3}] [expr {$yn + 1.185}] [expr {$c3 + 4.5}] [expr {$yp - 1.72}]
+
+rect m2 [expr {$xv - 0.15}] [expr {$yn + 0.2}] [expr {$xv + 0.15}] $top
+via1 $xv [expr {$yn + 0.36}]
+via1 $xv [expr {$yp - 0.4}]
+
+foreach side {-1 1} {
+    set xs [expr {$xv + $side * 0.84}]
+    rect m2 [expr {$xs - 0.16}] [expr {$yn + 0.2}] [expr {$xs + 0.16}] $top
+    via1 $xs [expr {$yn + 2.2}]
+    via1 $xs [expr {$yp - 1.835}]
+    via1 $xs [expr {$yp + 1.835}]
+}
+
+# ------------------------------------------------------------------------------
+# vbn
+# ------------------------------------------------------------------------------
+
+set x1v [expr {$c1 - 4.145}]
+set x5v [expr {$c5 - 2.145}]
+set gap [expr {($yn + 1.455 + $yp - 2.31) / 2.0}]
+
+rect m2 [expr {$x1v - 0.16}] [expr {$yn + 0.2}] [expr {$x1v + 0.16}] [expr {$yp - 0.38}]
+via1 $x1v [expr {$yn + 0.36}]
+via1 $x1v [expr {$yp - 0.54}]
+
+rect m2 [expr {$x5v - 0.16}] [expr {$yn - 0.3}] [expr {$x5v + 0.16}] [expr {$yp + 0.0}]
+via1 $x5v [expr {$yn - 0.14}]
+via1 $x5v [expr {$yp - 0.16}]
+
+# ------------------------------------------------------------------------------
+# kick
+# ------------------------------------------------------------------------------
+# Kept off the out shields, since its coupling to out works against the hold
+# capacitor
+
+rect m2 [expr {$c3 - 4.305}] [expr {$yp + 0.6}]  [expr {$c5 + 2.305}] [expr {$yp + 0.92}]
+rect m2 [expr {$c5 + 1.6}]   [expr {$yn - 0.3}]  [expr {$c5 + 2.305}] [expr {$yp + 0.92}]
+via1 [expr {$c3 - 4.145}] [expr {$yp + 0.76}]
+via1 [expr {$c5 + 1.76}]  [expr {$yp - 0.64}]
+via1 [expr {$c5 + 2.145}] [expr {$yn - 0.14}]
+
+# top plate through met4 and met3 to met2, beside the plate
+rect m2 [expr {$c5 + 1.6}] [expr {$yn - 0.3}] [expr {$cx - 8.25}] [expr {$yn + 0.3}]
+rect m3 [expr {$cx - 8.9}] [expr {$yn - 0.5}] [expr {$cx - 7.3}]  [expr {$yn + 0.5}]
+rect m4 [expr {$cx - 8.0}] [expr {$yn - 0.5}] [expr {$cx - 5.4}]  [expr {$yn + 0.5}]
+via2 [expr {$cx - 8.55}] $yn
+via3 [expr {$cx - 7.65}] $yn
+
+# ------------------------------------------------------------------------------
+# Resistor string
+# ------------------------------------------------------------------------------
+# Bar k (0 at the bottom) is centred at ry + 0.825 + 0.83 k. The string runs
+# from the sources of xmn2a and xmn2b into the top bar and ends in the bottom
+# bar on vss.
+
+set left_a  [expr {$rx + 0.68}]
+set left_b  [expr {$rx + 2.785}]
+set right_a [expr {$rx + 72.675}]
+set right_b [expr {$rx + 74.78}]
+proc bar {k} { return [expr {$::ry + 0.825 + 0.83 * $k}] }
+
+foreach {k1 k2} {5 4 3 2 1 0} {
+    rect m1 $right_a [expr {[bar $k2] - 0.125}] $right_b [expr {[bar $k1] + 0.125}]
+}
+foreach {k1 k2} {4 3 2 1} {
+    rect m1 $left_a  [expr {[bar $k2] - 0.125}] $left_b  [expr {[bar $k1] + 0.125}]
+}
+rect m1 $left_a [expr {$ry + 0.2}] $left_b [expr {[bar 0] + 0.125}]
+
+# sources of xmn2a and xmn2b to the top bar
+set yr [expr {$ry + 6.55}]
+foreach c [list $c2 $c3] {
+    set xs [expr {$c + 4.145}]
+    via1 $xs [expr {$yn - 0.185}]
+    rect m2 [expr {$xs - 0.16}] [expr {$yr - 0.2}] [expr {$xs + 0.16}] [expr {$yn - 0.185}]
+}
+rect m2 [expr {$rx + 1.04}] [expr {$yr - 0.2}] [expr {$c3 + 4.305}] [expr {$yr + 0.2}]
+rect m2 [expr {$rx + 1.04}] [bar 5] [expr {$rx + 1.36}] [expr {$yr + 0.2}]
+via1 [expr {$rx + 1.2}] [bar 5]
+
+# ------------------------------------------------------------------------------
+# vss
+# ------------------------------------------------------------------------------
+
+rect m1 [expr {$c0 - 4.81}] [expr {$ry + 5.6}] [expr {$c5 + 2.81}] [expr {$yn - 1.195}]
+
+# capacitor bottom plate down to the resistor ring
+via2 [expr {$cx + 5.1}] [expr {$cy - 4.6}]
+rect m2 [expr {$cx + 4.8}] [expr {$ry + 5.4}] [expr {$cx + 5.4}] [expr {$cy - 4.6}]
+via1 [expr {$cx + 5.1}] [expr {$ry + 5.715}]
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+port_label vbp m2 [expr {$xv - 0.5}]  [expr {$top - 1.0}] [expr {$xv + 0.5}]  $top
+port_label out m2 [expr {$xv - 2.5}]  [expr {$top - 1.0}] [expr {$xv - 0.68}] $top
+rect       m2     [expr {$xv + 0.68}] [expr {$top - 1.0}] [expr {$xv + 2.5}]  $top
+port_label vbn m2 $rx [expr {$gap - 0.5}] [expr {$x1v + 0.16}] [expr {$gap + 0.5}]
+
+via1 [expr {$rx + 4.5}] [expr {$ry + 0.085}]
+via1 [expr {$rx + 5.5}] [expr {$ry + 0.085}]
+port_label vss m2 [expr {$rx + 4.0}] [expr {$ry - 0.075}] [expr {$rx + 6.0}] [expr {$ry + 0.925}]
+
+# ------------------------------------------------------------------------------
+# Finish
+# ------------------------------------------------------------------------------
+
+# some generators leave their own outline as the cell's fixed bounding box
+property FIXED_BBOX {}
+
+select top cell
+set bounds [box values]
+box values {*}$bounds
+select area
+box values [lindex $bounds 0] [lindex $bounds 1] [lindex $bounds 0] [lindex $bounds 1]
+move to 0 0
+select clear
+
+save bias
+gds write bias
+quit -noprompt
