@@ -2,15 +2,11 @@ driver edge bench: gate edges into the pass switch
 * ==============================================================================
 * driver_edge.sp   Gate driver edges into the pass switch
 * ==============================================================================
-* cmp is switched by a source that rides between vss and out behind a
-* comparator-like output resistance. The edges are taken 4 ms after the
-* buffer ramp, once the bias has started and settled.
+* cmp falls at 4 ms and rises again at 4.05 ms, well after the bias has
+* started on the 1 ms buffer ramp. Its source rides between vss and out
+* behind rcmp, which stands in for the output resistance of the comparator.
 
-.param rcmp  = 10k
-.param ton   = 4m
-.param toff  = 4.05m
-.param tend  = 4.1m
-.param edge  = 10n
+.param rcmp = 10k
 
 * ------------------------------------------------------------------------------
 * Held buffer
@@ -19,7 +15,7 @@ vsup  sup  0    pwl(0 0 1m {vdd})
 rsup  sup  out  10
 
 * ------------------------------------------------------------------------------
-* Driver with its bias and its load
+* Driver, its bias and its load
 * ------------------------------------------------------------------------------
 xbias    vbn  vbp  out   0    bias
 xdrv     cmp  vbp  gate  out  0  gate_driver
@@ -28,9 +24,8 @@ xswitch  out  gate out   0       pass_switch
 * ------------------------------------------------------------------------------
 * cmp stimulus
 * ------------------------------------------------------------------------------
-* high (switch off) until ton, low until toff, then high again
-vphase  phase  0  pwl(0 1 {ton} 1 {ton + edge} 0 {toff} 0 {toff + edge} 1)
-bcmp    step   0  v = v(out) * v(phase)
+vphase  phase  0    pwl(0 1 4m 1 4.00001m 0 4.05m 0 4.05001m 1)
+bstep   step   0    v = v(out) * v(phase)
 rcmp    step   cmp  {rcmp}
 
 * ------------------------------------------------------------------------------
@@ -38,19 +33,20 @@ rcmp    step   cmp  {rcmp}
 * ------------------------------------------------------------------------------
 .control
 set num_threads=1
-save v(out) v(gate) v(cmp)
+save v(out) v(gate)
 tran 1n 4.1m 0 1u
 
+* thresholds at 10 and 90 % of the buffer
 meas tran vout find v(out) at=3.99m
-let lo = 0.1 * vout
-let hi = 0.9 * vout
+let low  = 0.1 * vout
+let high = 0.9 * vout
 
-meas tran fall_s trig v(gate) val=$&hi fall=1 td=3.99m targ v(gate) val=$&lo fall=1 td=3.99m
-meas tran rise_s trig v(gate) val=$&lo rise=1 td=4.04m targ v(gate) val=$&hi rise=1 td=4.04m
+meas tran fall_s trig v(gate) val=$&high fall=1 td=3.99m targ v(gate) val=$&low  fall=1 td=3.99m
+meas tran rise_s trig v(gate) val=$&low  rise=1 td=4.04m targ v(gate) val=$&high rise=1 td=4.04m
 
-let gate_fall_us = fall_s * 1e6
+let gate_fall_ns = fall_s * 1e9
 let gate_rise_us = rise_s * 1e6
-print gate_fall_us
+print gate_fall_ns
 print gate_rise_us
 .endc
 

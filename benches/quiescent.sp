@@ -2,15 +2,16 @@ odiode quiescent current bench
 * ==============================================================================
 * quiescent.sp   Buffer current with the buffer held, input idle
 * ==============================================================================
-* Near zero input the comparator holds either state, and the operating point
-* may pick either. The switch is off after the last turn-off of a vibration
-* that stops, so gate and cmp start at out for iq_ua. A second run starts them
-* at vss and reports what a switch left on draws through the idle converter.
+* The first run ramps the buffer from 0 V, as a buffer charged from elsewhere
+* while the vibration rests, and takes iq_ua from the state the rectifier
+* reaches by itself. The second run holds the buffer from the start with the
+* switch forced on, and iq_on_ua shows that the switch lets go at idle.
 
 .include ../cells/odiode.spice
 
-.param rsrc  = 1k
-.param vgate = {vdd}
+.param rsrc   = 1k
+.param held   = 0
+.param tramp  = 1m
 
 * idle generator
 vgen  gen_p inn 0
@@ -18,26 +19,26 @@ rsrc  gen_p inp {rsrc}
 
 * buffer held at the corner supply
 xdut  inp inn out 0 odiode
-vhold hold 0 {vdd}
+vhold hold 0 pwl(0 {held * vdd} {tramp} {vdd})
 rhold hold out 10
-.ic v(xdut.gate)={vgate} v(xdut.cmp)={vgate}
+.ic v(xdut.gate)=0 v(xdut.cmp)=0
 
 .control
 set num_threads=1
 save v(out) v(xdut.gate) i(vhold)
 
-* switch off
-tran 5u 5m 0 10u
+* buffer ramped from empty
+tran 5u 6m 0 10u
 let supply = -i(vhold) * 1e6
-meas tran iq_ua avg supply from=4m to=5m
-meas tran gate_off_v find v(xdut.gate) at=5m
+meas tran iq_ua avg supply from=5m to=6m
+meas tran gate_off_v find v(xdut.gate) at=6m
 
-* switch left on
-alterparam vgate = 0
+* buffer held, switch forced on
+alterparam held = 1
 reset
-tran 5u 5m 0 10u
+tran 5u 6m 0 10u
 let supply = -i(vhold) * 1e6
-meas tran iq_on_ua avg supply from=4m to=5m
-meas tran gate_on_v find v(xdut.gate) at=5m
+meas tran iq_on_ua avg supply from=5m to=6m
+meas tran gate_on_v find v(xdut.gate) at=6m
 .endc
 .end

@@ -16,22 +16,31 @@ odiode restart bench
 .param cbuf  = 100n
 .param rload = 50k
 .param vleft = 0.6
+.param tstop = 30m
 
 * generator, floating behind its source resistance
 vgen  gen_p inn   sin(0 {amp} {freq})
 rsrc  gen_p inp   {rsrc}
 
 * rectifier into the decayed buffer
-* A row may set vleft to 0 and rload out of reach for a cold start.
+* A row may set vleft to 0, rload out of reach and tstop to 70 ms for a cold
+* start.
 xdut  inp inn out 0 odiode_pnp
 cbuf  out 0 {cbuf}
 rload out 0 {rload}
 .ic v(out)={vleft} v(xdut.gate)={vleft}
 
+* run length for the control section
+vprobe_stop probe_stop 0 {tstop}
+rprobe_stop probe_stop 0 1meg
+
 .control
 set num_threads=1
-save v(out) v(xdut.gate) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
-tran 2u 30m 0 5u
+save v(out) v(xdut.gate) v(probe_stop) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+tran 1u 1u
+let value = v(probe_stop)[0]
+set stop = $&value
+tran 2u $stop 0 5u
 let vout  = v(out)
 let gate  = v(xdut.gate)
 let ibias = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]

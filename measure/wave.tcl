@@ -311,24 +311,32 @@ proc wave::efficiency {data period} {
 }
 
 # Each segment is cut where vin or iin changes sign, so the sign of the
-# input power is constant on every piece and |iin| is linear on it.
-proc wave::reverse {data period} {
+# input power is constant on every piece and |iin| is linear on it. Returns
+# the reverse charge and the part of it carried while the gate is low, each
+# as a share of the forward charge.
+proc wave::reverse_split {data period} {
     lassign [window $data $period] first last
     set times [slice [dict get $data time] $first $last]
     set voltage [slice [dict get $data vin] $first $last]
     set current [slice [dict get $data iin] $first $last]
+    set margin [slice [gate_margin $data] $first $last]
 
     set forward 0.0
     set backward 0.0
+    set conducting 0.0
     foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
             v0 [lrange $voltage 0 end-1] v1 [lrange $voltage 1 end] \
-            i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] {
+            i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] \
+            g0 [lrange $margin 0 end-1] g1 [lrange $margin 1 end] {
         set cuts {0.0 1.0}
         if {$v0 * $v1 < 0} {
             lappend cuts [expr {$v0 / ($v0 - $v1)}]
         }
         if {$i0 * $i1 < 0} {
             lappend cuts [expr {$i0 / ($i0 - $i1)}]
+        }
+        if {$g0 * $g1 < 0} {
+            lappend cuts [expr {$g0 / ($g0 - $g1)}]
         }
         set cuts [lsort -real $cuts]
         foreach a [lrange $cuts 0 end-1] b [lrange $cuts 1 end] {
@@ -342,6 +350,9 @@ proc wave::reverse {data period} {
                 set forward [expr {$forward + $charge}]
             } elseif {$power < 0} {
                 set backward [expr {$backward + $charge}]
+                if {$g0 + $middle * ($g1 - $g0) < 0} {
+                    set conducting [expr {$conducting + $charge}]
+                }
             }
         }
     }
@@ -349,7 +360,11 @@ proc wave::reverse {data period} {
     if {$forward <= 0} {
         fail "no forward input charge over the period"
     }
-    expr {100.0 * $backward / $forward}
+    list [expr {100.0 * $backward / $forward}] [expr {100.0 * $conducting / $forward}]
+}
+
+proc wave::reverse {data period} {
+    lindex [reverse_split $data $period] 0
 }
 
 # At light load the switch may fire in some half waves only, so the figures
@@ -359,7 +374,7 @@ proc wave::rectify {data period {count 1}} {
     variable drift_limit_mv
     set span [expr {$count * $period}]
     set efficiency [efficiency $data $span]
-    set reverse [reverse $data $span]
+    lassign [reverse_split $data $span] reverse reverse_on
     set level [average $data vout $span]
     lassign [pulse_range $data $period $count] pulses fewest
     set drift [expr {[drift $data vout $span] / $count}]
@@ -376,6 +391,7 @@ proc wave::rectify {data period {count 1}} {
     set figures [list \
         efficiency_pct $efficiency \
         reverse_pct    $reverse \
+        reverse_on_pct $reverse_on \
         vout_v         $level \
         pulses         $pulses]
     if {$count > 1} {

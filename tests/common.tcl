@@ -91,3 +91,13 @@ proc testing::within {expected actual} {
 }
 
 tcltest::customMatch within testing::within
+
+# Expected result is {first second tolerance}, for a pair of figures
+proc testing::within_pair {expected actual} {
+    lassign $expected first second tolerance
+    expr {[llength $actual] == 2
+          && [testing::within [list $first $tolerance] [lindex $actual 0]]
+          && [testing::within [list $second $tolerance] [lindex $actual 1]]}
+}
+
+tcltest::customMatch within2 testing::within_pair

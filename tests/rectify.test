@@ -47,6 +47,12 @@ proc known {name figure} {
     }
 }
 
+# The gate-low share of reverse charge that a script prints is the
+# procedure's, whose own known answers are below.
+proc reverse_on {name period} {
+    lindex [wave::reverse_split [testing::load $name {vin iin vout iout gate}] $period] 1
+}
+
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
@@ -84,6 +90,44 @@ test rectify-drift-efficiency "efficiency is still known on a drifting out" -bod
 test rectify-dead "negative input energy is refused" -body {
     wave::efficiency [testing::load rectify_dead {vin iin vout iout gate}] 2e-3
 } -returnCodes error -match glob -result "input energy over the period is not positive*"
+
+# ------------------------------------------------------------------------------
+# Reverse charge while the switch conducts
+# ------------------------------------------------------------------------------
+# vin = sin(wt) and iin = sin(wt - 0.4) over one 2 ms period, so reverse
+# charge flows just after each zero crossing of vin and is tan(0.2)^2 of the
+# forward charge. The gate is low over one quarter period only.
+
+proc lagging {low_from low_to} {
+    set period 2e-3
+    set omega [expr {2 * $cases::pi / $period}]
+    foreach name {time vin iin gate vout} {
+        set $name {}
+    }
+    for {set step 0} {$step <= 4000} {incr step} {
+        set t [expr {$step * $period / 4000}]
+        lappend time $t
+        lappend vin [expr {sin($omega * $t)}]
+        lappend iin [expr {1e-3 * sin($omega * $t - 0.4)}]
+        lappend gate [expr {$t >= $low_from && $t < $low_to ? 0.0 : 2.0}]
+        lappend vout 2.0
+    }
+    dict create time $time vin $vin iin $iin gate $gate vout $vout
+}
+
+set reverse_all [expr {100 * tan(0.2) ** 2}]
+
+test rectify-reverse-on-first "gate low over the first reverse interval" -body {
+    wave::reverse_split [lagging 0 0.5e-3] 2e-3
+} -match within2 -result [list $reverse_all [expr {$reverse_all / 2}] 1e-3]
+
+test rectify-reverse-on-second "gate low over the second reverse interval" -body {
+    wave::reverse_split [lagging 1e-3 1.5e-3] 2e-3
+} -match within2 -result [list $reverse_all [expr {$reverse_all / 2}] 1e-3]
+
+test rectify-reverse-on-none "gate low where the current is forward" -body {
+    wave::reverse_split [lagging 0.5e-3 1e-3] 2e-3
+} -match within2 -result [list $reverse_all 0.0 1e-3]
 
 # ------------------------------------------------------------------------------
 # Several periods
@@ -124,6 +168,7 @@ test rectify-script-halves "two half periods of the base case" -body {
     testing::expect [testing::run rectify.tcl [testing::case rectify_base] 1e-3 2] 0 [list \
         [list efficiency_pct [known rectify_base efficiency] 1e-2] \
         [list reverse_pct    [known rectify_base reverse]    5e-4] \
+        [list reverse_on_pct [reverse_on rectify_base 2e-3]  1e-6] \
         [list vout_v         [known rectify_base vout]       2e-5] \
         {pulses 1 0} \
         {pulses_fewest 1 0} \
@@ -144,6 +189,7 @@ test rectify-script-base "script prints every figure of the base period" -body {
     testing::expect [testing::run rectify.tcl [testing::case rectify_base] 2e-3 1] 0 [list \
         [list efficiency_pct [known rectify_base efficiency] 1e-2] \
         [list reverse_pct    [known rectify_base reverse]    5e-4] \
+        [list reverse_on_pct [reverse_on rectify_base 2e-3]  1e-6] \
         [list vout_v         [known rectify_base vout]       2e-5] \
         {pulses 2 0} \
         {drift_mv 0 1e-6}]
@@ -153,6 +199,7 @@ test rectify-script-four "small drift still gives every figure" -body {
     testing::expect [testing::run rectify.tcl [testing::case rectify_four] 2e-3 1] 0 [list \
         [list efficiency_pct [known rectify_four efficiency] 1e-2] \
         [list reverse_pct    [known rectify_four reverse]    5e-4] \
+        [list reverse_on_pct [reverse_on rectify_four 2e-3]  1e-6] \
         [list vout_v         [known rectify_four vout]       2e-5] \
         {pulses 4 0} \
         [list drift_mv       [known rectify_four drift]      1e-5]]
