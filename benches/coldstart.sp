@@ -18,13 +18,19 @@ rsrc  gen_p inp   {rsrc}
 xdut  inp inn out 0 odiode
 cbuf  out 0 {cbuf}
 
+* bias current meter
+* One mirror unit on the bias's vbn reads its branch current, because the
+* extracted bias has no device names to probe.
+vmeter  out    meter  0
+xmeter  meter  xdut.vbn  0  0  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8  ad=0.6  as=0.6  pd=3.2  ps=3.2
+
 .control
 set num_threads=1
-save v(out) v(xdut.gate) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(out) v(xdut.gate) i(vmeter)
 tran 5u 70m 0 10u
 let vout  = v(out)
 let gate  = v(xdut.gate)
-let ibias = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ibias = i(vmeter)
 set wr_singlescale
 set wr_vecnames
 wrdata coldstart.dat vout gate ibias

@@ -34,16 +34,22 @@ rload out 0 {rload}
 vprobe_stop probe_stop 0 {tstop}
 rprobe_stop probe_stop 0 1meg
 
+* bias current meter
+* One mirror unit on the bias's vbn reads its branch current, because the
+* extracted bias has no device names to probe.
+vmeter  out    meter  0
+xmeter  meter  xdut.vbn  0  0  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8  ad=0.6  as=0.6  pd=3.2  ps=3.2
+
 .control
 set num_threads=1
-save v(out) v(xdut.gate) v(probe_stop) @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+save v(out) v(xdut.gate) v(probe_stop) i(vmeter)
 tran 1u 1u
 let value = v(probe_stop)[0]
 set stop = $&value
 tran 2u $stop 0 5u
 let vout  = v(out)
 let gate  = v(xdut.gate)
-let ibias = @m.xdut.xbias.xmn1.msky130_fd_pr__nfet_g5v0d10v5[id]
+let ibias = i(vmeter)
 set wr_singlescale
 set wr_vecnames
 wrdata start.dat vout gate ibias

@@ -54,29 +54,57 @@ turn-off trip sigma of 3.12 mV, over the 2.5 mV that keeps the trip below
 +2.5 mV at +3 sigma. Each side now sinks through four strings of two units in
 series (64 um2 a side at the same current), which gives 1.98 mV.
 
-6. Turn-off trip moves with the buffer (open)
-=============================================
+6. Turn-off trip moves with the buffer
+======================================
 
-The turn-off trip is -4.5 mV at ss_cold, -9.2 mV at tt and -12.4 mV at ff_hot
+The turn-off trip was -4.5 mV at ss_cold, -9.2 mV at tt and -12.4 mV at ff_hot
 (``signoff sim signoff/odiode.toml offset --samples 0`` at each corner),
-against a nominal -5 mV. The gain stage trips about one threshold above vss
-while the common-gate node follows out, and the common-gate gain of about 350
-refers that to the input as a few mV per volt of buffer. The anode-side width
-ratio is set for the 1.6 V buffer, which limits the +3 sigma trip. A PMOS-input
-gain stage held the spread to 2 mV in a scratch run but was 5.8 us slow at ss,
-so it was not taken. The more negative trip costs reverse charge, which is at
-most 1.19 % of forward charge at any corner.
+against a nominal -5 mV. The NMOS gain stage tripped about one threshold
+above vss while the common-gate node followed out, and the common-gate gain
+of about 350 referred that to the input as a few mV per volt of buffer. The
+gain stage is now a PMOS from out, which trips with sense near the diode's
+own drain, so both input devices see the same drain voltage. With equal
+input widths the trip then sits within 0.1 mV of zero and moves by 0.1 mV
+from a 1.6 V to a 3.3 V buffer at tt (offset bench with ``--at vdd=...``).
 
-7. Switch left on at idle, ss_cold
-==================================
+7. Switch left on at idle
+=========================
 
-The first quiescent run at ss_cold read 1.50 uA from a 1.6 V buffer, four
-times the tt figure. Its operating point had picked the comparator's on state,
-which holds at idle because the turn-off trip is negative: with the switch on,
-the converter's leakage pulls anode only 0.3 mV below out. The bench now
-starts gate and cmp at out for ``iq_ua``, as after the last turn-off of a
-stopping vibration (0.217 uA at ss_cold), and reports ``iq_on_ua`` from a second
-run started in the on state. At tt and ff_hot the on state releases by itself
-within the 5 ms run; at ss_cold it holds and draws 1.50 uA. A buffer charged
-from elsewhere while the input is idle may reach that state, which was not
-simulated. This is open.
+The negative turn-off trip held the switch on at idle while the idle
+converter drained the buffer through it: 1.50 uA at ss_cold, and 21.7 uA at
+tt with a 1.6 V buffer. At light load the same trip let the switch conduct
+backwards after each peak, 4.5 to 9.1 % of forward charge at 200 kOhm and
+28 to 32 % at 1 MOhm. The anode side of the input pair is now 33/36 as wide
+as the out side, which places the turn-off trip about 1 mV above zero
+(+1.17 mV at tt, +0.98 mV at ss_cold, +1.93 mV at ff_hot), so the switch
+opens before its current reverses. The pair grew from 72 to 288 um2 a
+device, which brings the offset sigma from 2.0 to 1.3 mV (30 samples at tt),
+so that the anode jump after turn-off stays below the turn-on trip over the
+mismatch spread. From the on state the idle current is now at most 0.67 uA
+over every corner, 1.6 to 3.3 V and -20 to 85 C (row
+``idle_current_on_state``).
+
+8. Second turn-on from a half-made decision
+===========================================
+
+With the PMOS gain stage alone, rectify at tt, 2.75 V, 20 kOhm counted three
+turn-ons a period. Its one-unit load pulls the stage output down slowly, and
+the output inverters flipped while that node was still near their threshold.
+The switch then closed, the anode fell by 80 mV within 0.1 us, and the
+half-made decision flipped back for 0.15 us before the switch closed again.
+Moving the hysteresis switch to the stage output left a similar race. The
+stage output now feeds two inverters, and an NMOS driven by the first
+inverter latches the stage output low once that inverter moves, so the
+anode drop at turn-on can no longer reach the decision. The rectify bench
+then counts two turn-ons a period at every corner and both amplitudes.
+
+9. No pulse in the last period of a cold start
+==============================================
+
+With the turn-off trip above zero, no reverse current drains an unloaded
+buffer, and after the cold start the switch fires only every 15 ms or so to
+make up the quiescent current. The cold start reduction asked for a gate
+pulse in the last 5.95 ms period and printed no start time at tt and
+ss_cold, although out stayed above 1.6 V from 1.4 ms on. It now asks for a
+pulse in the last eight periods (47.6 ms), which still refuses a rectifier
+whose active diode never works.
