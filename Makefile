@@ -51,7 +51,9 @@ offset:
 # Each script draws one cell into build/layout and writes its .mag and .gds.
 # Magic exits 0 after a script error, so a missing GDS is the failure.
 
-layout: $(BLOCKS:%=build/layout/%.gds)
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/odiode.gds
+
+build/layout/odiode.gds: $(BLOCKS:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout

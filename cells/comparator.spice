@@ -115,11 +115,4 @@ xmi2p  cmp   rise   out  out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
 xmi2n  cmp   rise   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-cw_sense   sense   vss  5f
-cw_common  common  vss  8f
-cw_level   level   vss  3f
-cw_cmp     cmp     vss  8f
 .ends comparator

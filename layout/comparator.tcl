@@ -23,7 +23,7 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# via1 of 0.26 um centred on (x, y)
+# via1 centred on (x, y)
 proc via {x y} {
     place [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     sky130::via1_draw
@@ -43,13 +43,11 @@ proc device {type parameters x y} {
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
-# The input pair is one row of four n-well islands, A B B A, each a two-finger
-# half of xmpa (A, well on anode) or xmpo (B, well on out). Below it are three
-# NMOS rows of eight l = 8 units on vbn: sink rows S C C S and C S S C (S on
-# sense, C on common), then the hysteresis row with xml at its right end. The
-# gain stage and the inverters stand in a column at the right, signal
-# diffusions and gates to the right, where four vertical met1 lines collect
-# them.
+# The input pair is a row of four n-well islands A B B A. Each island holds
+# one two-finger half of xmpa (A, well on anode) or xmpo (B, well on out), so
+# every finger sees the same neighbours. The sink strings are placed S C C S
+# over C S S C (S on sense, C on common) and the hysteresis row lies below
+# them. The gain stage and the inverters stand in a column at the right.
 
 set pair_x     {-31.305 -10.435 10.435 31.305}
 set pair_y     13.3
@@ -63,9 +61,11 @@ set unit_first -33.16
 set column_x   46.1
 set column_y   {0.0 2.62 5.24 7.86 11.69 14.53 17.87}
 
-# met2 tracks over each NMOS row, relative to its centre
-set track_high {-0.085 0.285}
-set track_low  {-0.595 -0.225}
+# met2 tracks of the NMOS rows, relative to the row centre
+set track_high   {-0.085 0.285}
+set track_low    {-0.595 -0.225}
+set track_middle {-0.34 0.03}
+set track_under  {-1.185 -0.815}
 
 set common_bar {7.0 7.45}
 set sense_bar  {6.2 6.57}
@@ -162,6 +162,247 @@ set column {
 foreach {type parameters} $column y $column_y {
     device $type $parameters $column_x $y
 }
+
+# ------------------------------------------------------------------------------
+# Pair wiring
+# ------------------------------------------------------------------------------
+# The B halves are diodes, so their middle diffusion joins the gate line in
+# the gap between the fingers. The A drains cross the gate line on met2.
+
+set gate_line {8.545 8.775}
+lassign $gate_line gate_bottom gate_top
+lassign $common_bar common_bottom common_top
+lassign $sense_bar sense_bottom sense_top
+lassign $out_bar out_bottom out_top
+lassign $anode_bar anode_bottom anode_top
+
+foreach x $pair_x kind {a b b a} {
+    if {$kind eq "a"} {
+        set y $narrow_y
+        set contact {-3.885 4.245}
+        set ring_top [expr {$y + 4.96}]
+    } else {
+        set y $pair_y
+        set contact {-4.26 4.62}
+        set ring_top [expr {$y + 5.335}]
+    }
+    set bottom [expr {$y + [lindex $contact 0]}]
+    set top    [expr {$y + [lindex $contact 1]}]
+
+    rect m1 [expr {$x - 0.2}] $gate_bottom [expr {$x + 0.2}] $gate_top
+    foreach side {-1 1} {
+        set middle [expr {$x + $side * 4.145}]
+        rect m1 [expr {$middle - 0.5}] $common_bottom [expr {$middle + 0.5}] $gate_top
+    }
+
+    # sources to the ring
+    rect li [expr {$x - 8.96}] $bottom [expr {$x - 8.29}] $top
+    rect li [expr {$x + 8.29}] $bottom [expr {$x + 8.96}] $top
+
+    if {$kind eq "a"} {
+        set drain [expr {$bottom + 0.4}]
+        via $x $drain
+        rect m2 [expr {$x - 0.185}] $sense_bottom [expr {$x + 0.185}] [expr {$drain + 0.18}]
+        set bar $anode_bar
+    } else {
+        rect m1 [expr {$x - 0.165}] $gate_bottom [expr {$x + 0.165}] [expr {$bottom + 0.1}]
+        set bar $out_bar
+    }
+
+    # ring to its bar
+    set level [expr {([lindex $bar 0] + [lindex $bar 1]) / 2.0}]
+    foreach side {-1 1} {
+        set middle [expr {$x + $side * 5.5}]
+        rect m1 [expr {$middle - 0.5}] [expr {$ring_top - 0.1}] \
+                [expr {$middle + 0.5}] [expr {$level + 0.2}]
+        via [expr {$middle - 0.2}] $level
+        via [expr {$middle + 0.2}] $level
+    }
+}
+
+# common, sense, anode and out bars
+set pair_left  [lindex $pair_x 0]
+set pair_right [lindex $pair_x end]
+rect m1 [expr {$pair_left - 4.645}] $common_bottom [lindex $common_link 1] $common_top
+rect m2 [expr {$pair_left - 0.185}] $sense_bottom [lindex [line_x sense] 1] $sense_top
+rect m2 [expr {$pair_left - 5.9}] $anode_bottom [expr {$pair_right + 5.9}] $anode_top
+rect m2 [expr {[lindex $pair_x 1] - 5.9}] $out_bottom [expr {$column_x + 2.0}] $out_top
+
+# ------------------------------------------------------------------------------
+# NMOS row wiring
+# ------------------------------------------------------------------------------
+# In the sink rows the common track runs under the diffusion, over the gap to
+# the ring, which keeps it away from the sense track.
+
+set row_nets {
+    {sense  - vss - common - vss - sense}
+    {common - vss - sense  - vss - common}
+    {extra  vss extra vss extra vss extra vss level}
+}
+set row_tracks {
+    {sense middle sense_link common under common_link}
+    {sense middle sense_link common under common_link}
+    {extra high xmhs       level  low level}
+}
+
+proc track_y {name y} {
+    set band [set ::track_$name]
+    return [list [expr {$y + [lindex $band 0]}] [expr {$y + [lindex $band 1]}]]
+}
+
+proc track_end {target} {
+    switch -- $target {
+        sense_link  {return [lindex $::sense_link 1]}
+        common_link {return [lindex $::common_link 1]}
+        xmhs        {return [expr {$::column_x - 0.395 + 0.2}]}
+        default     {return [lindex [line_x $target] 1]}
+    }
+}
+
+proc link_x {target} {
+    switch -- $target {
+        sense_link  {set band $::sense_link}
+        common_link {set band $::common_link}
+        xmhs        {return [expr {$::column_x - 0.395}]}
+        default     {set band [line_x $target]}
+    }
+    return [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
+}
+
+foreach y $rows_y nets $row_nets tracks $row_tracks {
+    # vbn gate line
+    rect m1 [lindex $vbn_line 0] [expr {$y + 0.505}] 33.0 [expr {$y + 0.735}]
+
+    # tracks and their vias
+    foreach {net band target} $tracks {
+        lassign [track_y $band $y] low high
+        set middle [expr {($low + $high) / 2.0}]
+        set first ""
+        for {set k 0} {$k < 9} {incr k} {
+            if {[lindex $nets $k] ne $net} continue
+            set x [expr {$unit_first + $k * $finger}]
+            if {$first eq ""} {set first $x}
+            if {$band eq "under"} {
+                rect m1 [expr {$x - 0.115}] [expr {$low + 0.035}] [expr {$x + 0.115}] [expr {$y - 0.6}]
+            }
+            via $x $middle
+        }
+        rect m2 [expr {$first - 0.2}] $low [track_end $target] $high
+        via [link_x $target] $middle
+    }
+
+    # sources to the ring below
+    for {set k 0} {$k < 9} {incr k} {
+        if {[lindex $nets $k] ne "vss"} continue
+        set x [expr {$unit_first + $k * $finger}]
+        rect li [expr {$x - 0.085}] [expr {$y - 1.31}] [expr {$x + 0.085}] [expr {$y - 0.6}]
+    }
+}
+
+# vbn line and the links up to the pair
+lassign $vbn_line vbn_left vbn_right
+rect m1 $vbn_left -1.83 $vbn_right [expr {[lindex $rows_y 0] + 0.735}]
+rect m1 {*}[lrange $sense_link 0 0] [expr {[lindex $rows_y 1] - 0.34}] \
+        {*}[lrange $sense_link 1 1] $sense_top
+rect m1 {*}[lrange $common_link 0 0] [expr {[lindex $rows_y 1] - 1.185}] \
+        {*}[lrange $common_link 1 1] $common_top
+via [link_x sense_link] [expr {($sense_bottom + $sense_top) / 2.0}]
+
+# ------------------------------------------------------------------------------
+# Column wiring
+# ------------------------------------------------------------------------------
+# The right diffusion and the gate of each device leave on met1 and change
+# to met2 outside the ring to cross to their vertical line.
+
+set column_nets {
+    {0.5 sense cmp}
+    {4   level rise}
+    {1   rise  level}
+    {0.5 cmp   rise}
+    {0.5 cmp   rise}
+    {4   rise  level}
+    {1   level sense}
+}
+set turn 49.3
+set reach [expr {$turn + 0.185}]
+
+foreach {type parameters} $column y $column_y nets $column_nets {
+    lassign $nets length drain_net gate_net
+    set left  [expr {$column_x - $length / 2.0 - 0.145}]
+    set right [expr {$column_x + $length / 2.0 + 0.145}]
+    if {$type eq "nfet"} {
+        set contact {-0.595 0.285}
+        set drain_y [expr {$y + 0.1}]
+        set gate_y  [expr {$y + 0.62}]
+        rect m1 [expr {$right - 0.115}] [expr {$y - 0.2}] $reach [expr {$y + 0.3}]
+    } else {
+        set wide [expr {[dict get $parameters w] > 1}]
+        set contact [expr {$wide ? {-0.76 1.12} : {-0.26 0.62}}]
+        set drain_y [expr {$y + 0.2}]
+        set gate_y  [expr {$y - ($wide ? 1.14 : 0.64)}]
+        rect m1 [expr {$right - 0.115}] [expr {$y - 0.1}] $reach [expr {$y + 0.4}]
+    }
+    rect m1 $column_x [expr {$gate_y - 0.13}] $reach [expr {$gate_y + 0.13}]
+
+    foreach net [list $drain_net $gate_net] level [list $drain_y $gate_y] {
+        via $turn $level
+        rect m2 [expr {$turn - 0.185}] [expr {$level - 0.185}] \
+                [lindex [line_x $net] 1] [expr {$level + 0.185}]
+        via [link_x $net] $level
+    }
+
+    # sources to the ring
+    if {$drain_net ne "sense"} {
+        rect li [expr {$column_x - 2.9}] [expr {$y + [lindex $contact 0]}] \
+                [expr {$left + 0.085}] [expr {$y + [lindex $contact 1]}]
+    }
+}
+
+# out bar to the top ring of the column
+set column_top [expr {[lindex $column_y end] + 1.92}]
+rect m1 [expr {$column_x - 1.0}] [expr {$out_bottom - 0.05}] \
+        [expr {$column_x + 1.0}] [expr {$column_top + 0.115}]
+via [expr {$column_x - 0.5}] [expr {($out_bottom + $out_top) / 2.0}]
+via [expr {$column_x + 0.5}] [expr {($out_bottom + $out_top) / 2.0}]
+
+# vertical lines
+foreach {net bottom top} {sense -0.1 16.93  level -0.6 18.27  rise 3.04 14.93  cmp -1.83 12.09} {
+    lassign [line_x $net] left right
+    rect m1 $left $bottom $right $top
+}
+via [link_x sense] [expr {($sense_bottom + $sense_top) / 2.0}]
+
+# ------------------------------------------------------------------------------
+# Substrate ties
+# ------------------------------------------------------------------------------
+
+foreach x [list -30.0 0.0 30.0 $column_x] {
+    rect li [expr {$x - 0.5}] $ring_bottom [expr {$x + 0.5}] -1.31
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+via [link_x cmp] -1.65
+via [expr {($vbn_left + $vbn_right) / 2.0}] -1.65
+set cmp_x [link_x cmp]
+set vbn_x [expr {($vbn_left + $vbn_right) / 2.0}]
+rect m2 [expr {$cmp_x - 0.5}] $edge_bottom [expr {$cmp_x + 0.5}] -1.5
+rect m2 [expr {$vbn_x - 0.5}] $edge_bottom [expr {$vbn_x + 0.5}] -1.5
+rect m2 -1.0 $anode_bottom 1.0 $edge_top
+rect m2 [expr {$column_x - 2.0}] $out_bottom $column_x $edge_top
+
+place [expr {$cmp_x - 0.5}] $edge_bottom [expr {$cmp_x + 0.5}] $inner_bottom
+label cmp c metal2
+place [expr {$vbn_x - 0.5}] $edge_bottom [expr {$vbn_x + 0.5}] $inner_bottom
+label vbn c metal2
+place -1.0 $inner_top 1.0 $edge_top
+label anode c metal2
+place [expr {$column_x - 2.0}] $inner_top $column_x $edge_top
+label out c metal2
+place 2.0 $edge_bottom 4.0 $inner_bottom
+label vss c metal1
 
 # ------------------------------------------------------------------------------
 # Origin and output
