@@ -20,7 +20,7 @@ corner.ff_hot  = ff_hot
 signoff_corner = $(or $(corner.$(CORNER)),$(error unknown CORNER '$(CORNER)': use tt, ss or ff))
 temperature = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim coldstart offset quiescent bias restart layout test unit signoff clean
+.PHONY: sim coldstart offset quiescent bias restart layout picture test unit signoff clean
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -55,6 +55,10 @@ layout: $(BLOCKS:%=build/layout/%.gds) build/layout/odiode.gds
 
 build/layout/odiode.gds: $(BLOCKS:%=build/layout/%.gds)
 
+# the committed picture of the top layout
+picture: build/layout/odiode.gds
+	$(PYTHON_EXE) doc/plots/layout.py build/layout/odiode.gds doc/layout.png
+
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p build/layout
 	@rm -f $@
@@ -65,7 +69,7 @@ build/layout/%.gds: layout/%.tcl
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: unit signoff
+test: unit layout signoff
 
 unit:
 	$(TCLSH) tests/all.tcl
