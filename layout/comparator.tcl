@@ -75,7 +75,7 @@ set anode_bar  {20.1 20.7}
 set sense_link  {34.4 34.77}
 set common_link {35.1 35.47}
 set vbn_line    {-34.8 -34.43}
-set lines       {sense 49.85 level 50.4 rise 50.95 cmp 51.5}
+set lines       {level 49.85 cmp 50.4 rise 50.95 sense 51.5}
 set line_width  0.37
 
 set ring_x     {-41.9 52.6}
