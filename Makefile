@@ -59,7 +59,7 @@ build/layout/odiode.gds: $(BLOCKS:%=build/layout/%.gds)
 picture: build/layout/odiode.gds
 	$(PYTHON_EXE) doc/plots/layout.py build/layout/odiode.gds doc/layout.png
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null

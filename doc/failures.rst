@@ -108,3 +108,19 @@ pulse in the last 5.95 ms period and printed no start time at tt and
 ss_cold, although out stayed above 1.6 V from 1.4 ms on. It now asks for a
 pulse in the last eight periods (47.6 ms), which still refuses a rectifier
 whose active diode never works.
+
+10. Second turn-on from the sense line's neighbour
+==================================================
+
+With the drawn comparator, 30 mismatch samples of the rectify bench at
+ss_cold, 2.75 V, 20 kOhm and a 1 kOhm source counted three turn-ons a period
+in 3 samples, and 1 sample did so at tt (``signoff sim
+signoff/odiode.toml rectify --samples 30 --at rsrc=1000``). The schematic
+gave two in all 31 samples. In the first layout the met1 line of the gain
+stage output ran beside the sense line for 17 um, 3.0 fF of coupling on a
+33 fF node. When the latch pulls the gain stage output down by 2.2 V at
+turn-on, that kicks sense down by about 0.2 V, close to the gain stage's own
+trip, just as the anode drops. The vertical lines now run level, cmp, rise,
+sense, so sense sits between rise, which moves the other way at each edge,
+and the vss ring. The coupling to the gain stage output fell to 1.3 fF, and
+the same 31 samples count two turn-ons at ss_cold, tt and ff_hot.

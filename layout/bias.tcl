@@ -2,55 +2,11 @@
 # bias.tcl   Beta-multiplier bias layout
 # ==============================================================================
 
-# load reads a stale bias.mag from an earlier run, so start from nothing
-file delete -force bias.mag
-load bias -silent
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# ------------------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------------------
-# The kit's generators always draw around the origin, so each device is drawn
-# there and then moved out. Everything is built far from the origin and moved
-# to (0, 0) at the end.
+open_cell bias
 
-proc place {device params x y {turn 0}} {
-    set full [dict merge [sky130::${device}_defaults] $params]
-    sky130::${device}_draw $full
-    box values -100um -100um 100um 100um
-    select area
-    if {$turn} {rotate 90}
-    box values 0 0 0 0
-    move to ${x}um ${y}um
-    select clear
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect m2   [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect m3   [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc via3 {x y} {
-    rect m3   [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect m4   [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
+# Everything is built far from the origin and moved to (0, 0) at the end.
 
 # ------------------------------------------------------------------------------
 # Floor plan
@@ -89,27 +45,27 @@ set sense_n  [dict merge $ring {w 1 l 4 botc 0 viagb 100}]
 # ------------------------------------------------------------------------------
 
 # 1,200 squares in six bars, turned to run along the block
-place sky130_fd_pr__res_high_po_0p35 {l 70 nx 6 viagl 100 viagr 100} \
+device_at sky130_fd_pr__res_high_po_0p35 {l 70 nx 6 viagl 100 viagr 100} \
     [expr {$res_x + 2.9}] [expr {$res_y + 37.73}] 1
 
 # NMOS row: dummy, xmn1, xmn2a, xmn2b, dummy, xmsense
-place sky130_fd_pr__nfet_g5v0d10v5   $dummy_n  $c0 $nmos_y
-place sky130_fd_pr__nfet_g5v0d10v5   $unit_n   $c1 $nmos_y
-place sky130_fd_pr__nfet_g5v0d10v5   $unit_n   $c2 $nmos_y
-place sky130_fd_pr__nfet_g5v0d10v5   $unit_n   $c3 $nmos_y
-place sky130_fd_pr__nfet_g5v0d10v5   $dummy_n  $c4 $nmos_y
-place sky130_fd_pr__nfet_05v0_nvt    $sense_n  $c5 $nmos_y
+device_at sky130_fd_pr__nfet_g5v0d10v5   $dummy_n  $c0 $nmos_y
+device_at sky130_fd_pr__nfet_g5v0d10v5   $unit_n   $c1 $nmos_y
+device_at sky130_fd_pr__nfet_g5v0d10v5   $unit_n   $c2 $nmos_y
+device_at sky130_fd_pr__nfet_g5v0d10v5   $unit_n   $c3 $nmos_y
+device_at sky130_fd_pr__nfet_g5v0d10v5   $dummy_n  $c4 $nmos_y
+device_at sky130_fd_pr__nfet_05v0_nvt    $sense_n  $c5 $nmos_y
 
 # PMOS row: dummy, xmp1, xmp2, xmrelease, dummy, xminject
-place sky130_fd_pr__pfet_g5v0d10v5   $dummy_p  $c0 $pmos_y
-place sky130_fd_pr__pfet_g5v0d10v5   $unit_p   $c1 $pmos_y
-place sky130_fd_pr__pfet_g5v0d10v5   $unit_p   $c2 $pmos_y
-place sky130_fd_pr__pfet_g5v0d10v5   $unit_p   $c3 $pmos_y
-place sky130_fd_pr__pfet_g5v0d10v5   $dummy_p  $c4 $pmos_y
-place sky130_fd_pr__pfet_g5v0d10v5   $inject_p $c5 $pmos_y
+device_at sky130_fd_pr__pfet_g5v0d10v5   $dummy_p  $c0 $pmos_y
+device_at sky130_fd_pr__pfet_g5v0d10v5   $unit_p   $c1 $pmos_y
+device_at sky130_fd_pr__pfet_g5v0d10v5   $unit_p   $c2 $pmos_y
+device_at sky130_fd_pr__pfet_g5v0d10v5   $unit_p   $c3 $pmos_y
+device_at sky130_fd_pr__pfet_g5v0d10v5   $dummy_p  $c4 $pmos_y
+device_at sky130_fd_pr__pfet_g5v0d10v5   $inject_p $c5 $pmos_y
 
 # xhold
-place sky130_fd_pr__cap_mim_m3_1     {w 10 l 10} $cap_x $cap_y
+device_at sky130_fd_pr__cap_mim_m3_1     {w 10 l 10} $cap_x $cap_y
 
 # ------------------------------------------------------------------------------
 # Dummies
@@ -176,15 +132,15 @@ set vbp_x [expr {$c2 - 4.145}]
 rect m1 [expr {$c1 - 3.3}] [expr {$nmos_y + 1.185}] [expr {$c3 + 4.5}] [expr {$pmos_y - 1.72}]
 
 rect m2 [expr {$vbp_x - 0.15}] [expr {$nmos_y + 0.2}] [expr {$vbp_x + 0.15}] $top
-via1 $vbp_x [expr {$nmos_y + 0.36}]
-via1 $vbp_x [expr {$pmos_y - 0.4}]
+via1_at $vbp_x [expr {$nmos_y + 0.36}]
+via1_at $vbp_x [expr {$pmos_y - 0.4}]
 
 foreach side {-1 1} {
     set shield_x [expr {$vbp_x + $side * 0.84}]
     rect m2 [expr {$shield_x - 0.16}] [expr {$nmos_y + 0.2}] [expr {$shield_x + 0.16}] $top
-    via1 $shield_x [expr {$nmos_y + 2.2}]
-    via1 $shield_x [expr {$pmos_y - 1.835}]
-    via1 $shield_x [expr {$pmos_y + 1.835}]
+    via1_at $shield_x [expr {$nmos_y + 2.2}]
+    via1_at $shield_x [expr {$pmos_y - 1.835}]
+    via1_at $shield_x [expr {$pmos_y + 1.835}]
 }
 
 # ------------------------------------------------------------------------------
@@ -196,12 +152,12 @@ set vbn_x5 [expr {$c5 - 2.145}]
 set gap    [expr {($nmos_y + 1.455 + $pmos_y - 2.31) / 2.0}]
 
 rect m2 [expr {$vbn_x1 - 0.16}] [expr {$nmos_y + 0.2}] [expr {$vbn_x1 + 0.16}] [expr {$pmos_y - 0.38}]
-via1 $vbn_x1 [expr {$nmos_y + 0.36}]
-via1 $vbn_x1 [expr {$pmos_y - 0.54}]
+via1_at $vbn_x1 [expr {$nmos_y + 0.36}]
+via1_at $vbn_x1 [expr {$pmos_y - 0.54}]
 
 rect m2 [expr {$vbn_x5 - 0.16}] [expr {$nmos_y - 0.3}] [expr {$vbn_x5 + 0.16}] [expr {$pmos_y + 0.0}]
-via1 $vbn_x5 [expr {$nmos_y - 0.14}]
-via1 $vbn_x5 [expr {$pmos_y - 0.16}]
+via1_at $vbn_x5 [expr {$nmos_y - 0.14}]
+via1_at $vbn_x5 [expr {$pmos_y - 0.16}]
 
 # ------------------------------------------------------------------------------
 # kick
@@ -211,16 +167,16 @@ via1 $vbn_x5 [expr {$pmos_y - 0.16}]
 
 rect m2 [expr {$c3 - 4.305}] [expr {$pmos_y + 0.6}]  [expr {$c5 + 2.305}] [expr {$pmos_y + 0.92}]
 rect m2 [expr {$c5 + 1.6}]   [expr {$nmos_y - 0.3}]  [expr {$c5 + 2.305}] [expr {$pmos_y + 0.92}]
-via1 [expr {$c3 - 4.145}] [expr {$pmos_y + 0.76}]
-via1 [expr {$c5 + 1.76}]  [expr {$pmos_y - 0.64}]
-via1 [expr {$c5 + 2.145}] [expr {$nmos_y - 0.14}]
+via1_at [expr {$c3 - 4.145}] [expr {$pmos_y + 0.76}]
+via1_at [expr {$c5 + 1.76}]  [expr {$pmos_y - 0.64}]
+via1_at [expr {$c5 + 2.145}] [expr {$nmos_y - 0.14}]
 
 # top plate through met4 and met3 to met2, beside the plate
 rect m2 [expr {$c5 + 1.6}] [expr {$nmos_y - 0.3}] [expr {$cap_x - 8.25}] [expr {$nmos_y + 0.3}]
 rect m3 [expr {$cap_x - 8.9}] [expr {$nmos_y - 0.5}] [expr {$cap_x - 7.3}]  [expr {$nmos_y + 0.5}]
 rect m4 [expr {$cap_x - 8.0}] [expr {$nmos_y - 0.5}] [expr {$cap_x - 5.4}]  [expr {$nmos_y + 0.5}]
-via2 [expr {$cap_x - 8.55}] $nmos_y
-via3 [expr {$cap_x - 7.65}] $nmos_y
+via2_at [expr {$cap_x - 8.55}] $nmos_y
+via3_at [expr {$cap_x - 7.65}] $nmos_y
 
 # ------------------------------------------------------------------------------
 # Resistor string
@@ -247,12 +203,12 @@ rect m1 $left_a [expr {$res_y + 0.2}] $left_b [expr {[bar 0] + 0.125}]
 set string_y [expr {$res_y + 6.55}]
 foreach c [list $c2 $c3] {
     set source_x [expr {$c + 4.145}]
-    via1 $source_x [expr {$nmos_y - 0.185}]
+    via1_at $source_x [expr {$nmos_y - 0.185}]
     rect m2 [expr {$source_x - 0.16}] [expr {$string_y - 0.2}] [expr {$source_x + 0.16}] [expr {$nmos_y - 0.185}]
 }
 rect m2 [expr {$res_x + 1.04}] [expr {$string_y - 0.2}] [expr {$c3 + 4.305}] [expr {$string_y + 0.2}]
 rect m2 [expr {$res_x + 1.04}] [bar 5] [expr {$res_x + 1.36}] [expr {$string_y + 0.2}]
-via1 [expr {$res_x + 1.2}] [bar 5]
+via1_at [expr {$res_x + 1.2}] [bar 5]
 
 # ------------------------------------------------------------------------------
 # vss
@@ -261,9 +217,9 @@ via1 [expr {$res_x + 1.2}] [bar 5]
 rect m1 [expr {$c0 - 4.81}] [expr {$res_y + 5.6}] [expr {$c5 + 2.81}] [expr {$nmos_y - 1.195}]
 
 # capacitor bottom plate down to the resistor ring
-via2 [expr {$cap_x + 5.1}] [expr {$cap_y - 4.6}]
+via2_at [expr {$cap_x + 5.1}] [expr {$cap_y - 4.6}]
 rect m2 [expr {$cap_x + 4.8}] [expr {$res_y + 5.4}] [expr {$cap_x + 5.4}] [expr {$cap_y - 4.6}]
-via1 [expr {$cap_x + 5.1}] [expr {$res_y + 5.715}]
+via1_at [expr {$cap_x + 5.1}] [expr {$res_y + 5.715}]
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -276,25 +232,12 @@ port_label out m2 [expr {$vbp_x - 2.5}]  [expr {$top - 1.0}] [expr {$vbp_x - 0.6
 rect       m2     [expr {$vbp_x + 0.68}] [expr {$top - 1.0}] [expr {$vbp_x + 2.5}]  $top
 port_label vbn m2 [expr {$res_x - 0.18}] [expr {$gap - 0.5}] [expr {$vbn_x1 + 0.16}] [expr {$gap + 0.5}]
 
-via1 [expr {$res_x + 4.5}] [expr {$res_y + 0.085}]
-via1 [expr {$res_x + 5.5}] [expr {$res_y + 0.085}]
+via1_at [expr {$res_x + 4.5}] [expr {$res_y + 0.085}]
+via1_at [expr {$res_x + 5.5}] [expr {$res_y + 0.085}]
 port_label vss m2 [expr {$res_x + 4.0}] [expr {$res_y - 0.18}] [expr {$res_x + 6.0}] [expr {$res_y + 0.82}]
 
 # ------------------------------------------------------------------------------
 # Finish
 # ------------------------------------------------------------------------------
 
-# some generators leave their own outline as the cell's fixed bounding box
-property FIXED_BBOX {}
-
-select top cell
-set bounds [box values]
-box values {*}$bounds
-select area
-box values [lindex $bounds 0] [lindex $bounds 1] [lindex $bounds 0] [lindex $bounds 1]
-move to 0 0
-select clear
-
-save bias
-gds write bias
-quit -noprompt
+finish bias

@@ -2,26 +2,14 @@
 # comparator.tcl   Common-gate comparator with its sinks and output stage
 # ==============================================================================
 
-load comparator -silent
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+open_cell comparator
 snap internal
-select top cell
-select area
-delete
 
 # The generators draw at the origin, so the block is built 200 um away from
 # it and each device is moved into place as soon as it is drawn.
 set shift 200.0
-
-proc place {x1 y1 x2 y2} {
-    set corners [list [expr {$x1 + $::shift}] [expr {$y1 + $::shift}] \
-                      [expr {$x2 + $::shift}] [expr {$y2 + $::shift}]]
-    box {*}[lmap value $corners {format %.3fum $value}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    paint $layer
-}
 
 # via1 centred on (x, y)
 proc via {x y} {
@@ -103,14 +91,7 @@ set edge_top    [expr {$ring_top + $ring_half}]
 set centre_x [expr {($ring_left + $ring_right) / 2.0}]
 set centre_y [expr {($ring_bottom + $ring_top) / 2.0}]
 place $centre_x $centre_y $centre_x $centre_y
-set outer [dict merge $sky130::ruleset {
-    plus_diff_type    mvpsd
-    plus_contact_type mvpsc
-    sub_type          psub
-    full_metal        1
-    viagl 100 viagr 100 viagt 90  viagb 90
-}]
-sky130::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}] $outer
+substrate_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}]
 
 set inner_left   [expr {$ring_left + $ring_half}]
 set inner_right  [expr {$ring_right - $ring_half}]
@@ -408,13 +389,4 @@ label vss c metal1
 # Origin and output
 # ------------------------------------------------------------------------------
 
-# The ring procedures fix the cell's box at their centre lines.
-property FIXED_BBOX ""
-select top cell
-select area
-move to 0 0
-select clear
-
-save comparator
-gds write comparator
-quit -noprompt
+finish comparator

@@ -2,31 +2,14 @@
 # converter.tcl   Cross-coupled converter in its guard rings
 # ==============================================================================
 
-load converter -silent
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+open_cell converter
 snap internal
-select top cell
-select area
-delete
 
 # The generators draw at the origin, so the block is built 100 um away from
 # it and each device is moved into place as soon as it is drawn.
 set shift 100.0
-
-proc place {x1 y1 x2 y2} {
-    set corners [list [expr {$x1 + $::shift}] [expr {$y1 + $::shift}] \
-                      [expr {$x2 + $::shift}] [expr {$y2 + $::shift}]]
-    box {*}[lmap value $corners {format %.3fum $value}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via1 {x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    sky130::via1_draw
-}
 
 proc device {draw parameters x y} {
     box 0 0 0 0
@@ -80,14 +63,7 @@ set edge_top    28.6
 # and the PMOS n-wells must paint over it.
 
 place 6.5 10.65 6.5 10.65
-set outer [dict merge $sky130::ruleset {
-    plus_diff_type    mvpsd
-    plus_contact_type mvpsc
-    sub_type          psub
-    full_metal        1
-    viagl 100 viagr 100 viagt 90  viagb 90
-}]
-sky130::guard_ring 25.0 34.9 $outer
+substrate_ring 25.0 34.9
 
 rect m1 $edge_left  $edge_bottom -5.5 $edge_top
 rect m1 18.5 $edge_bottom $edge_right $edge_top
@@ -198,13 +174,4 @@ label vss c metal1
 # Origin and output
 # ------------------------------------------------------------------------------
 
-# The ring procedures fix the cell's box at their centre lines.
-property FIXED_BBOX ""
-select top cell
-select area
-move to 0 0
-select clear
-
-save converter
-gds write converter
-quit -noprompt
+finish converter

@@ -2,42 +2,11 @@
 # gate_driver.tcl   Pass switch gate driver layout
 # ==============================================================================
 
-# load reads a stale gate_driver.mag from an earlier run, so start from nothing
-file delete -force gate_driver.mag
-load gate_driver -silent
+source [file join [file dirname [file normalize [info script]]] common.tcl]
 
-# ------------------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------------------
-# The kit's generators always draw around the origin, so each device is drawn
-# there and then moved out. Everything is built far from the origin and moved
-# to (0, 0) at the end.
+open_cell gate_driver
 
-proc place {device params x y} {
-    set full [dict merge [sky130::${device}_defaults] $params]
-    sky130::${device}_draw $full
-    box values -100um -100um 100um 100um
-    select area
-    box values 0 0 0 0
-    move to ${x}um ${y}um
-    select clear
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc via1 {x y} {
-    rect m1   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect m2   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc port_label {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-}
+# Everything is built far from the origin and moved to (0, 0) at the end.
 
 # ------------------------------------------------------------------------------
 # Floor plan
@@ -87,27 +56,27 @@ set native_n [dict merge $nring {w 1 l 4 botc 0 viagb 100}]
 # ------------------------------------------------------------------------------
 
 # row 1: dummy, xmb1 to xmb4, dummy
-place sky130_fd_pr__pfet_g5v0d10v5 $dummy_p  $c0 $row1_y
+device_at sky130_fd_pr__pfet_g5v0d10v5 $dummy_p  $c0 $row1_y
 foreach c [list $c1 $c2 $c3 $c4] {
-    place sky130_fd_pr__pfet_g5v0d10v5 $unit_p $c $row1_y
+    device_at sky130_fd_pr__pfet_g5v0d10v5 $unit_p $c $row1_y
 }
-place sky130_fd_pr__pfet_g5v0d10v5 $dummy_p  $c5 $row1_y
+device_at sky130_fd_pr__pfet_g5v0d10v5 $dummy_p  $c5 $row1_y
 
 # row 2: dummy, xmb5 to xmb8, xmsa, xmp2, xmp1
-place sky130_fd_pr__pfet_g5v0d10v5 $dummy_p  $c0 $row2_y
+device_at sky130_fd_pr__pfet_g5v0d10v5 $dummy_p  $c0 $row2_y
 foreach c [list $c1 $c2 $c3 $c4 $c5] {
-    place sky130_fd_pr__pfet_g5v0d10v5 $unit_p $c $row2_y
+    device_at sky130_fd_pr__pfet_g5v0d10v5 $unit_p $c $row2_y
 }
-place sky130_fd_pr__pfet_g5v0d10v5 $pull_p   $c6 $row2_y
-place sky130_fd_pr__pfet_g5v0d10v5 $first_p  $c7 $row2_y
+device_at sky130_fd_pr__pfet_g5v0d10v5 $pull_p   $c6 $row2_y
+device_at sky130_fd_pr__pfet_g5v0d10v5 $first_p  $c7 $row2_y
 
 # NMOS row: xmsk, xmfd, xmfu, xmhold, xmn2, xmn1
-place sky130_fd_pr__nfet_05v0_nvt  $native_n $sk_x   $nmos_y
-place sky130_fd_pr__nfet_g5v0d10v5 $flag_n   $fd_x   $nmos_y
-place sky130_fd_pr__nfet_05v0_nvt  $native_n $fu_x   $nmos_y
-place sky130_fd_pr__nfet_05v0_nvt  $native_n $hold_x $nmos_y
-place sky130_fd_pr__nfet_g5v0d10v5 $pull_n   $c6    $nmos_y
-place sky130_fd_pr__nfet_g5v0d10v5 $first_n  $c7    $nmos_y
+device_at sky130_fd_pr__nfet_05v0_nvt  $native_n $sk_x   $nmos_y
+device_at sky130_fd_pr__nfet_g5v0d10v5 $flag_n   $fd_x   $nmos_y
+device_at sky130_fd_pr__nfet_05v0_nvt  $native_n $fu_x   $nmos_y
+device_at sky130_fd_pr__nfet_05v0_nvt  $native_n $hold_x $nmos_y
+device_at sky130_fd_pr__nfet_g5v0d10v5 $pull_n   $c6    $nmos_y
+device_at sky130_fd_pr__nfet_g5v0d10v5 $first_n  $c7    $nmos_y
 
 # ------------------------------------------------------------------------------
 # Dummies
@@ -148,10 +117,10 @@ rect m2 [expr {$c1 - 4.305}] [expr {$row1_y + 0.6}] [expr {$c4 - 3.985}] [expr {
 rect m2 [expr {$c1 - 4.305}] [expr {$row2_y + 0.6}] [expr {$c6 + 0.555}] [expr {$row2_y + 0.92}]
 rect m2 [expr {$c4 - 4.305}] [expr {$row2_y + 0.6}] [expr {$c4 - 3.985}] [expr {$row1_y + 0.92}]
 foreach c [list $c1 $c2 $c3 $c4] {
-    via1 [expr {$c - 4.145}] [expr {$row1_y + 0.76}]
-    via1 [expr {$c - 4.145}] [expr {$row2_y + 0.76}]
+    via1_at [expr {$c - 4.145}] [expr {$row1_y + 0.76}]
+    via1_at [expr {$c - 4.145}] [expr {$row2_y + 0.76}]
 }
-via1 [expr {$c6 + 0.395}] [expr {$row2_y + 0.76}]
+via1_at [expr {$c6 + 0.395}] [expr {$row2_y + 0.76}]
 
 # ------------------------------------------------------------------------------
 # vbp and its shields
@@ -160,15 +129,15 @@ via1 [expr {$c6 + 0.395}] [expr {$row2_y + 0.76}]
 # column, so that the wire load of vbp returns to out as in the bias.
 
 rect m2 [expr {$c0 - 0.15}] [expr {$row2_y - 1.3}] [expr {$c0 + 0.15}] $top
-via1 $c0 [expr {$row2_y - 1.14}]
-via1 $c0 [expr {$row1_y - 1.14}]
+via1_at $c0 [expr {$row2_y - 1.14}]
+via1_at $c0 [expr {$row1_y - 1.14}]
 
 foreach side {-1 1} {
     set shield_x [expr {$c0 + $side * 0.84}]
     rect m2 [expr {$shield_x - 0.16}] [expr {$row2_y - 1.995}] [expr {$shield_x + 0.16}] $top
-    via1 $shield_x [expr {$row2_y - 1.835}]
-    via1 $shield_x [expr {$row1_y - 1.835}]
-    via1 $shield_x [expr {$row1_y + 1.835}]
+    via1_at $shield_x [expr {$row2_y - 1.835}]
+    via1_at $shield_x [expr {$row1_y - 1.835}]
+    via1_at $shield_x [expr {$row1_y + 1.835}]
 }
 
 # ------------------------------------------------------------------------------
@@ -195,9 +164,9 @@ rect m1 [expr {$hold_x + 2.03}] [expr {$nmos_y - 0.3}] [expr {$c6 - 0.28}] [expr
 
 # alive: drain of xmsa down to the drain of xmsk and the gate of xmfd
 set alive_x [expr {$c5 - 4.145}]
-via1 [expr {$sk_x + 2.145}] [expr {$nmos_y - 0.14}]
-via1 $fd_x                  [expr {$nmos_y + 0.62}]
-via1 $alive_x               [expr {$row2_y - 0.4}]
+via1_at [expr {$sk_x + 2.145}] [expr {$nmos_y - 0.14}]
+via1_at $fd_x                  [expr {$nmos_y + 0.62}]
+via1_at $alive_x               [expr {$row2_y - 0.4}]
 rect m2 [expr {$sk_x + 1.985}]    [expr {$nmos_y - 0.3}]  [expr {$sk_x + 2.305}]    [expr {$nmos_y + 1.66}]
 rect m2 [expr {$sk_x + 1.985}]    [expr {$nmos_y + 1.34}] [expr {$alive_x + 0.16}] [expr {$nmos_y + 1.66}]
 rect m2 [expr {$fd_x - 0.16}]     [expr {$nmos_y + 0.46}] [expr {$fd_x + 0.16}]     [expr {$nmos_y + 1.66}]
@@ -205,8 +174,8 @@ rect m2 [expr {$alive_x - 0.16}] [expr {$nmos_y + 1.34}] [expr {$alive_x + 0.16}
 
 # drain of xmfu up to the out rail of row 2
 set fu_drain_x [expr {$fu_x + 2.145}]
-via1 $fu_drain_x [expr {$nmos_y - 0.14}]
-via1 $fu_drain_x [expr {$row2_y - 1.835}]
+via1_at $fu_drain_x [expr {$nmos_y - 0.14}]
+via1_at $fu_drain_x [expr {$row2_y - 1.835}]
 rect m2 [expr {$fu_drain_x - 0.16}] [expr {$nmos_y - 0.3}] [expr {$fu_drain_x + 0.16}] [expr {$row2_y - 1.675}]
 
 # ------------------------------------------------------------------------------
@@ -219,18 +188,18 @@ rect m2 [expr {$fu_drain_x - 0.16}] [expr {$nmos_y - 0.3}] [expr {$fu_drain_x + 
 rect m1 [expr {$c6 - 0.23}]  [expr {$nmos_y + 2.005}] [expr {$c6 + 0.23}]  [expr {$row2_y - 1.025}]
 rect m1 [expr {$c6 - 0.23}]  [expr {$gap_y - 0.25}]   [expr {$c6 + 0.8}]   [expr {$gap_y + 0.25}]
 rect m2 [expr {$c6 - 0.555}] $floor                   [expr {$c6 - 0.235}] [expr {$row2_y - 0.24}]
-via1 [expr {$c6 - 0.395}] [expr {$row2_y - 0.4}]
-via1 [expr {$c6 - 0.395}] [expr {$nmos_y + 1.5}]
+via1_at [expr {$c6 - 0.395}] [expr {$row2_y - 0.4}]
+via1_at [expr {$c6 - 0.395}] [expr {$nmos_y + 1.5}]
 
 # first inverter, cmp in and drive out
 rect m1 [expr {$c7 - 0.23}]  [expr {$nmos_y + 0.505}] [expr {$c7 + 0.23}]  [expr {$row2_y - 0.525}]
 rect m2 [expr {$c7 + 0.235}] [expr {$nmos_y + 0.025}] [expr {$c7 + 0.555}] [expr {$row2_y + 0.0}]
-via1 [expr {$c7 + 0.395}] [expr {$row2_y - 0.16}]
-via1 [expr {$c7 + 0.395}] [expr {$nmos_y + 0.185}]
+via1_at [expr {$c7 + 0.395}] [expr {$row2_y - 0.16}]
+via1_at [expr {$c7 + 0.395}] [expr {$nmos_y + 0.185}]
 
 # drive across to the second inverter
 rect m2 [expr {$c6 + 0.39}] [expr {$gap_y - 0.16}] [expr {$c7 + 0.555}] [expr {$gap_y + 0.16}]
-via1 [expr {$c6 + 0.55}] $gap_y
+via1_at [expr {$c6 + 0.55}] $gap_y
 
 # ------------------------------------------------------------------------------
 # Ports
@@ -244,25 +213,12 @@ rect            m2 [expr {$c0 - 2.5}]   [expr {$top - 1.0}]   [expr {$c0 - 0.68}
 port_label cmp  m1 [expr {$c7 - 0.23}]  [expr {$gap_y - 0.5}] [expr {$c7 + 1.6}]   [expr {$gap_y + 0.5}]
 port_label gate m2 [expr {$c6 - 0.895}] $floor                [expr {$c6 + 0.105}] [expr {$floor + 1.0}]
 
-via1 [expr {$sk_x + 0.5}] [expr {$nmos_y - 2.81}]
-via1 [expr {$sk_x + 1.5}] [expr {$nmos_y - 2.81}]
+via1_at [expr {$sk_x + 0.5}] [expr {$nmos_y - 2.81}]
+via1_at [expr {$sk_x + 1.5}] [expr {$nmos_y - 2.81}]
 port_label vss  m2 $sk_x $floor [expr {$sk_x + 2.0}] [expr {$floor + 1.0}]
 
 # ------------------------------------------------------------------------------
 # Finish
 # ------------------------------------------------------------------------------
 
-# some generators leave their own outline as the cell's fixed bounding box
-property FIXED_BBOX {}
-
-select top cell
-set bounds [box values]
-box values {*}$bounds
-select area
-box values [lindex $bounds 0] [lindex $bounds 1] [lindex $bounds 0] [lindex $bounds 1]
-move to 0 0
-select clear
-
-save gate_driver
-gds write gate_driver
-quit -noprompt
+finish gate_driver

@@ -9,24 +9,10 @@ foreach block {converter pass_switch comparator gate_driver bias} {
     }
 }
 
-# load reads a stale copy of the cell otherwise
-file delete -force odiode.mag
-load odiode -silent
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+open_cell odiode
 snap internal
-
-proc place {x1 y1 x2 y2} {
-    box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via1 {x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    sky130::via1_draw
-}
 
 proc via2 {x1 y1 x2 y2} {
     place $x1 $y1 $x2 $y2

@@ -2,25 +2,10 @@
 # pass_switch.tcl   PMOS pass switch in its guard rings
 # ==============================================================================
 
-load pass_switch -silent
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+open_cell pass_switch
 snap internal
-select top cell
-select area
-delete
-
-proc place {x1 y1 x2 y2} {
-    box {*}[lmap value [list $x1 $y1 $x2 $y2] {format %.3fum $value}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via1 {x1 y1 x2 y2} {
-    place $x1 $y1 $x2 $y2
-    sky130::via1_draw
-}
 
 # ------------------------------------------------------------------------------
 # Placement
@@ -44,14 +29,7 @@ set edge_y     [expr {$ring_y + $ring_half}]
 # and the device's n-well must paint over it.
 
 box 0 0 0 0
-set outer [dict merge $sky130::ruleset {
-    plus_diff_type    mvpsd
-    plus_contact_type mvpsc
-    sub_type          psub
-    full_metal        1
-    viagl 100 viagr 100 viagt 90  viagb 90
-}]
-sky130::guard_ring [expr {2 * $ring_x}] [expr {2 * $ring_y}] $outer
+substrate_ring [expr {2 * $ring_x}] [expr {2 * $ring_y}]
 
 set inner_x [expr {$ring_x - $ring_half}]
 set inner_y [expr {$ring_y - $ring_half}]
@@ -127,13 +105,4 @@ label vss c metal1
 # Origin and output
 # ------------------------------------------------------------------------------
 
-# The ring procedures fix the cell's box at their centre lines.
-property FIXED_BBOX ""
-select top cell
-select area
-move to 0 0
-select clear
-
-save pass_switch
-gds write pass_switch
-quit -noprompt
+finish pass_switch
