@@ -27,6 +27,11 @@ cbuf   buf 0 {cbuf}
 rload  buf 0 {rload}
 .ic v(buf)={vpre}
 
+* Each run starts with the switch off, as at the zero crossing where it
+* starts, because the operating point can pick either state of the
+* comparator and of its hold timers.
+.ic v(xdut.gate)={vpre} v(xdut.cmp)={vpre}
+
 * stimulus values for the control section
 vprobe_amp  probe_amp  0 {amp}
 rprobe_amp  probe_amp  0 1meg
