@@ -20,7 +20,7 @@ corner.ff_hot  = ff_hot
 signoff_corner = $(or $(corner.$(CORNER)),$(error unknown CORNER '$(CORNER)': use tt, ss or ff))
 temperature = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim coldstart offset quiescent bias restart layout picture test unit signoff clean
+.PHONY: sim coldstart offset quiescent bias restart layout lvs pex picture test unit signoff clean
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -54,6 +54,17 @@ offset:
 layout: $(BLOCKS:%=build/layout/%.gds) build/layout/odiode.gds
 
 build/layout/odiode.gds: $(BLOCKS:%=build/layout/%.gds)
+
+# DRC and LVS of every drawn cell, by the sign-off's own checks
+lvs: layout
+	$(SIGNOFF) run signoff/odiode_blocks.toml --only drc,lvs
+	$(SIGNOFF) run signoff/odiode_top.toml --only drc,lvs
+
+# extracted netlists in build/extracted, and the whole drawn rectifier rerun
+pex: layout
+	$(SIGNOFF) extract signoff/odiode_blocks.toml $(BLOCKS)
+	$(SIGNOFF) extract signoff/odiode_top.toml odiode
+	$(SIGNOFF) sim signoff/odiode_top.toml rectify --corner tt --at amp=2.75 --at rload=20000
 
 # the committed picture of the top layout
 picture: build/layout/odiode.gds

@@ -124,3 +124,34 @@ trip, just as the anode drops. The vertical lines now run level, cmp, rise,
 sense, so sense sits between rise, which moves the other way at each edge,
 and the vss ring. The coupling to the gain stage output fell to 1.3 fF, and
 the same 31 samples count two turn-ons at ss_cold, tt and ff_hot.
+
+11. Re-firing at a 5 kOhm source
+================================
+
+With the turn-off trip about 1 mV above zero, 30 mismatch samples of the
+drawn rectifier at a 5 kOhm source gave more than two turn-ons a period in
+one sample at tt (3) and in one sample at each amplitude at ff_hot (6 and 4),
+while the 1 kOhm and 2.05 kOhm sources gave two in every sample at every
+corner. At 5 kOhm the anode moves by 37 times the switch drop when the
+switch closes or opens, so a sample whose turn-off trip sits 3 to 4 mV above
+zero opened again right after turn-on, where the current is still small, or
+closed again right after turn-off, where the anode jumps above the turn-on
+trip. The comparator now holds each new state for 25 to 45 us: 0.9 pF gate
+capacitors, charged while the switch is in the other state and run down by
+0.4 of a bias unit, clamp the gain stage output after turn-on and the sense
+node after turn-off. With the anode side narrowed to move the nominal trip to
++6.2 mV at tt and +8.0 mV at ff_hot, four times the offset sigma, the
+schematic rectifier still counts two turn-ons a period at a 5 kOhm source;
+without the timers it counts 6 and 14.
+
+12. Switch held on by its own timer
+===================================
+
+The first cut of the on-side timer was charged and cleared by rise, the
+output of the first inverter. In the quiescent bench at ff, -20 C and 2.75 V,
+started with the switch forced on, the timer's clamp and the gain stage
+settled halfway: level at 1.0 V, rise at 1.7 V, which kept the timer's PMOS
+charger partly on and the timer charged, so the switch stayed on and drew
+3.2 mA through the idle converter. The timer now runs from a third inverter
+(closed), whose full swing shuts the charger, and the same point lets go
+(iq_on_ua 0.43 uA).

@@ -32,52 +32,55 @@ trim or digital pin.
 | inp | analog | generator terminal, floating |
 | inn | analog | generator terminal, floating |
 | out | supply | buffer, and the supply of comparator, driver and bias |
-| vss | ground | substrate, converter NMOS sources and bulks |
+| vss | ground | substrate, converter NMOS sources and bulks, guard rings |
 
 ## 1 Results
 
 The table below gives every row of the specification with its worst figure over
-the corners it names. All figures are from the schematic (transistors with
-junction areas and estimated wire loads); no block is drawn yet, so the rows
-that name extracted transistors are still open. They come from
-one `make test` run (`signoff run signoff/odiode.toml`, then `make corners`)
-in a clean clone of commit 887e47f on 2026-12-22, except the model row, which
-has no figure yet.
+the corners it names. Every figure comes from the drawn leaf blocks, extracted
+by Magic with capacitance only and wired by the schematic top level
+(`signoff run signoff/odiode.toml`), except the offset row, whose 30 mismatch
+samples run on the same extracted blocks, and the model row, which has no
+figure yet. They come from one `make test` run in a clean clone of commit
+@@COMMIT@@ on @@DATE@@.
 
-| Row | Condition | Limit | Worst figure | Corner | Status |
-|-----|-----------|-------|--------------|--------|--------|
-| efficiency_typical | 2.75 V, 20 kOhm | at least 85 % | 96.2 % | tt | met on schematic |
-| efficiency_high_amplitude | 2.75 V, 20 kOhm | at least 75 % | 95.8 % | ff_hot | met on schematic, judged by `make corners` |
-| efficiency_low_amplitude | 2.0 V, 50 kOhm | at least 75 % | 95.6 % | ff_hot | met on schematic, judged by `make corners` |
-| cold_start | 100 nF, 2.0 V, 168 Hz, 2.05 kOhm | at most 60 ms | 1.42 ms | ss_cold | met on schematic, judged by `make corners` |
-| reverse_high_amplitude | 2.75 V, 20 kOhm | at most 5 % | 0.55 % | ff_hot | met on schematic, judged by `make corners` |
-| reverse_low_amplitude | 2.0 V, 50 kOhm | at most 5 % | 1.19 % | ff_hot | met on schematic, judged by `make corners` |
-| quiescent_current | buffer held at 2.75 V | at most 2 uA | 0.349 uA | tt | met |
-| comparator_offset | 30 samples, 3 sigma | within 30 mV | -15.2 to -3.3 mV | tt | met |
-| model_agreement | 2.75 V, 20 kOhm | within 3 points | none | tt | open, no model yet |
-| function_typical | 2.75 V, 20 kOhm | at least 2.1 V | 2.226 V | tt | met on schematic |
-| function_corners | 2.0 V, 50 kOhm | at least 1.6 V | 1.761 V | ff_hot | met on schematic, judged by `make corners` |
-| single_pulse_high_amplitude | 2.75 V, 20 kOhm | 2 a period | 2 | all | met on schematic, judged by `make corners` |
-| single_pulse_low_amplitude | 2.0 V, 50 kOhm | 2 a period | 2 | all | met on schematic, judged by `make corners` |
-| bias_startup | 10 ms ramp to the corner supply | at least 10 nA | 56.9 nA | ss_cold | met |
-| efficiency_typical_stretch | 2.75 V, 20 kOhm | at least 90 % | 96.2 % | tt | met on schematic |
-| quiescent_current_stretch | buffer held at 2.75 V | at most 1 uA | 0.349 uA | tt | met |
+@@TABLE@@
 
-The project adds two rows of its own. Both run at ss_cold with the switch body
-diode modelled as the kit's vertical PNP, whose collector current is lost to
-the substrate.
+The project adds rows of its own, also on the extracted leaf blocks. The two
+start rows run at ss_cold with the switch body diode modelled as the kit's
+vertical PNP, whose collector current is lost to the substrate.
 
-| Row | Condition | Limit | Figure | Status |
-|-----|-----------|-------|--------|--------|
-| restart_after_decay | buffer decayed to 0.6 V with the gate left at 0.6 V, 2.0 V, 500 Hz, 1 kOhm, 50 kOhm | at most 20 ms | 1.37 ms | met |
-| cold_start_body_pnp | cold start stimulus, as cold_start | at most 60 ms | 1.40 ms | met |
+@@OWN@@
 
-The sign-off prints SIGNOFF OPEN. The rows judged by `make corners` are held
-open in `signoff/pending` because their locked entries give no reason why the
-rectifier benches ignore the corner supply, and the Verilog-A model, the
-layout, the sweep and the datasheet are not built yet.
+The drawn blocks and the drawn top level are signed off in their own
+configurations, with zero DRC errors in the kit's KLayout deck and in Magic's
+full rules and an LVS match for each cell. Each block has one row of its own,
+from a short bench of that block with its next stage as load, and the whole
+drawn rectifier, top-level wiring included, has one row at tt.
 
-## 2 Use
+@@BLOCKS@@
+
+The sign-off prints SIGNOFF OPEN for `signoff/odiode.toml`, because the
+Verilog-A model, its agreement row, the sweep and the datasheet are not built
+yet, and SIGNOFF PASS for `signoff/odiode_blocks.toml` and
+`signoff/odiode_top.toml`. `signoff/pending` lists what is open. This IP has no
+logic, so it has no logic bench, flow or logic fault.
+
+## 2 Layout
+
+The whole rectifier is 146 by 80 um (11,695 um2 of cells). The converter and
+the pass switch stand at the left in substrate and n-well guard rings. The
+bias, the gate driver turned upside down and the comparator stand in a column
+at the right, with the driver's vbp pad facing the bias's between two out
+pads. The top level labels inp, inn, out and vss on metal, and names anode,
+gate, cmp, vbn and vbp for probes of the extracted netlist.
+
+![Top layout](doc/layout.png)
+
+The picture is drawn from the built GDS by `doc/plots/layout.py` (`make
+picture`).
+
+## 3 Use
 
 The main job runs the whole rectifier on transistors at 2.75 V peak, 500 Hz,
 1 kOhm, into a 10 uF buffer preset to its settled voltage and a 20 kOhm load,
@@ -85,28 +88,36 @@ and prints efficiency and reverse charge:
 
     make sim CORNER=tt
 
-The tests run the reductions' tcltest cases, then `signoff run` on every
-configuration in `signoff/`, then the per-corner rows:
+The layout is drawn, checked and extracted, and the whole drawn rectifier is
+rerun at tt, by:
+
+    make layout lvs pex
+
+The tests run the reductions' tcltest cases, draw the layout, then run
+`signoff run` on every configuration in `signoff/`:
 
     make test
 
 Other targets are `make coldstart CORNER=ss TEMP=-20`, `make offset` (300
 fixed-seed mismatch samples of the comparator, with mean and sigma),
-`make quiescent`, `make bias` and `make restart`.
+`make quiescent`, `make bias`, `make restart` and `make picture`.
 
-## 3 Tools
+## 4 Tools
 
-The project needs ngspice 45, Tcl 8.6 with tcllib, GNU make and the `signoff`
-command, which is the project's sign-off. Only a last line of SIGNOFF PASS is
-signed off. The SKY130 PDK (sky130A) is read from `$PDK_ROOT`.
+The project needs ngspice 45, Magic 8.3 with the sky130A PDK (read from
+`$PDK_ROOT`), Tcl 8.6 with tcllib, GNU make and the `signoff` command, which is
+the project's sign-off and runs KLayout and netgen for DRC and LVS. Only a last
+line of SIGNOFF PASS is signed off. The layout picture needs the klayout Python
+module of `$PYTHON_EXE`.
 
-## 4 Files
+## 5 Files
 
 | Folder | Contents |
 |--------|----------|
 | cells | one subcircuit a block, and the top `odiode` |
+| layout | one Magic Tcl script a block, the top level and their shared procedures |
 | benches | ngspice decks, one a bench |
 | measure | Tcl reductions of the bench waveforms |
-| tests | tcltest cases, their waveforms and the planted fault |
-| signoff | sign-off configuration, the locked limits and the pending list |
-| doc | design review and failure notes |
+| tests | tcltest cases, their waveforms and the planted faults |
+| signoff | sign-off configurations, the locked limits and the pending list |
+| doc | design review, failure notes, the layout picture and its generator |
