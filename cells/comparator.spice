@@ -11,8 +11,7 @@
 * PMOS threshold below out at the trip, because the gain stage is a PMOS from
 * out, so the trip stays put as the buffer moves. The anode side is 33/36 as
 * wide, which places the turn-off trip about 1 mV above zero: the switch then
-* opens before the current reverses, also at idle and at light load, and the
-* anode jump after turn-off stays far below the turn-on trip.
+* opens before the current reverses, also at idle and at light load.
 
 * 264 um2, anode side, drain is the stage output
 xmpa   sense   common  anode  anode  sky130_fd_pr__pfet_g5v0d10v5  w=33  l=8  nf=4
@@ -121,7 +120,7 @@ xmi2n  cmp   rise   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 * At a 5 kOhm source the anode moves by 37 times the switch drop when the
 * switch opens or closes, so a turn-off trip a few mV above zero can open
 * the switch again right after turn-on, or close it again right after
-* turn-off. Each edge therefore holds the new state for some 30 to 45 us,
+* turn-off. Each edge therefore holds the new state for 30 to 50 us,
 * set by 0.9 pF run down by 0.4 of a bias unit. hold_on is charged while the
 * switch is off and holds level low once it is on. hold_off is charged while
 * the switch is on and holds sense low once it is off. The on-side timer runs

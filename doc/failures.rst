@@ -136,7 +136,8 @@ corner. At 5 kOhm the anode moves by 37 times the switch drop when the
 switch closes or opens, so a sample whose turn-off trip sits 3 to 4 mV above
 zero opened again right after turn-on, where the current is still small, or
 closed again right after turn-off, where the anode jumps above the turn-on
-trip. The comparator now holds each new state for 25 to 45 us: 0.9 pF gate
+trip. The comparator now holds each new state for 28 to 48 us (ss_cold to
+tt, measured on the offset bench's edges): 0.9 pF gate
 capacitors, charged while the switch is in the other state and run down by
 0.4 of a bias unit, clamp the gain stage output after turn-on and the sense
 node after turn-off. With the anode side narrowed to move the nominal trip to
