@@ -61,8 +61,8 @@ table.
        positive trip fires the switch again.
      - major
      - Turn-off trip about 1 mV above zero with an offset sigma of 1.3 mV,
-       turn-on trip of 80 to 120 mV, and least on and off times of 25 to
-       45 us, which keep each new state past the anode's jump.
+       turn-on trip of 80 to 120 mV, and least on and off times of 28 to
+       48 us, which keep each new state past the anode's jump.
      - 30 mismatch samples of the rectify bench at tt, ss_cold and ff_hot,
        1 kOhm, 2.05 kOhm and 5 kOhm sources, both locked amplitudes
        (section 3): @@DR3MM@@. With the nominal trip moved to +6.2 mV (tt)

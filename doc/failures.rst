@@ -134,15 +134,15 @@ one sample at tt (3) and in one sample at each amplitude at ff_hot (6 and 4),
 while the 1 kOhm and 2.05 kOhm sources gave two in every sample at every
 corner. At 5 kOhm the anode moves by 37 times the switch drop when the
 switch closes or opens, so a sample whose turn-off trip sits 3 to 4 mV above
-zero opened again right after turn-on, where the current is still small, or
-closed again right after turn-off, where the anode jumps above the turn-on
+zero turned off again right after turn-on, where the current is still small,
+or on again right after turn-off, where the anode jumps above the turn-on
 trip. The comparator now holds each new state for 28 to 48 us (ss_cold to
-tt, measured on the offset bench's edges): 0.9 pF gate
-capacitors, charged while the switch is in the other state and run down by
-0.4 of a bias unit, clamp the gain stage output after turn-on and the sense
-node after turn-off. With the anode side narrowed to move the nominal trip to
-+6.2 mV at tt and +8.0 mV at ff_hot, four times the offset sigma, the
-schematic rectifier still counts two turn-ons a period at a 5 kOhm source;
+tt, on a copy of the offset bench that saves the timer nodes). Gate capacitors of 0.9 pF,
+charged while the switch is in the other state and run down by 0.4 of a bias
+unit, clamp the gain stage output after turn-on and the sense node after
+turn-off. With the anode side narrowed to move the nominal trip to +6.2 mV
+at tt and +8.0 mV at ff_hot, four times the offset sigma, the schematic
+rectifier still counts two turn-ons a period at a 5 kOhm source, and
 without the timers it counts 6 and 14.
 
 12. Switch held on by its own timer
