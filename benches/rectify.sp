@@ -74,7 +74,7 @@ set side = 0
 while $runs < 16
   alterparam vpre = $preset
   reset
-  tran 1u $period 0 2u
+  tran 0.5u $period 0 1u
   meas tran settle_start find v(buf) at=0
   meas tran settle_end   find v(buf) at=$period
   let change = settle_end - settle_start
@@ -120,6 +120,8 @@ while $runs < 16
 end
 
 * measured run, the last periods after three
+* Steps of 2 us let the solver land the latched comparator in the wrong
+* state across a switch edge, so no step is longer than 1 us.
 * A nonzero shift moves the preset off the settled value, to show how little
 * the figures depend on it.
 let value = $preset + $shift
@@ -130,7 +132,7 @@ let value = (3 + $periods) * $period
 set stop = $&value
 let value = 3 * $period - 20u
 set start = $&value
-tran 1u $stop $start 2u
+tran 0.5u $stop $start 1u
 echo "measured run preset at $preset V"
 let vin  = v(inp) - v(inn)
 let iin  = i(vsense)

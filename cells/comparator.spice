@@ -11,7 +11,9 @@
 * PMOS threshold below out at the trip, because the gain stage is a PMOS from
 * out, so the trip stays put as the buffer moves. The anode side is 33/36 as
 * wide, which places the turn-off trip about 1 mV above zero: the switch then
-* opens before the current reverses, also at idle and at light load.
+* opens before the current reverses, also at idle and at light load. The
+* anode jump after turn-off, k times the trip, stays below the turn-on trip
+* for sources up to about 2 kOhm over the mismatch spread.
 
 * 264 um2, anode side, drain is the stage output
 xmpa   sense   common  anode  anode  sky130_fd_pr__pfet_g5v0d10v5  w=33  l=8  nf=4
@@ -112,50 +114,6 @@ xmi1n  rise  level  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=1
 xmi2p  cmp   rise   out  out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 xmi2n  cmp   rise   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-
-* ------------------------------------------------------------------------------
-* Least on and off times
-* ------------------------------------------------------------------------------
-* At a 5 kOhm source the anode moves by 37 times the switch drop when the
-* switch opens or closes, so a turn-off trip a few mV above zero can open
-* the switch again right after turn-on, or close it again right after
-* turn-off. Each edge therefore holds the new state for 30 to 50 us,
-* set by 0.9 pF run down by 0.4 of a bias unit. hold_on is charged while the
-* switch is off and holds level low once it is on. hold_off is charged while
-* the switch is on and holds sense low once it is off. The on-side timer runs
-* from a third inverter, because rise can rest halfway while its hold fights
-* the gain stage, and then keeps the timer charged.
-
-xmi3p   closed    cmp      out     out  sky130_fd_pr__pfet_g5v0d10v5  w=1   l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmi3n   closed    cmp      vss     vss  sky130_fd_pr__nfet_g5v0d10v5  w=1   l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-
-xmcon   hold_on   closed   out     out  sky130_fd_pr__pfet_g5v0d10v5  w=1   l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmdon   hold_on   vbn      run_on  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1   l=20
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmson   run_on    closed   vss     vss  sky130_fd_pr__nfet_g5v0d10v5  w=1   l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-* 0.9 pF gate capacitor
-xmton   vss       hold_on  vss     vss  sky130_fd_pr__nfet_g5v0d10v5  w=18  l=17
-+ ad=5.4  as=5.4  pd=37.2  ps=37.2
-xmkon   level     hold_on  keep_on vss  sky130_fd_pr__nfet_g5v0d10v5  w=1   l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmlon   keep_on   closed   vss     vss  sky130_fd_pr__nfet_g5v0d10v5  w=1   l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-
-xmcoff  hold_off  cmp      out     out  sky130_fd_pr__pfet_g5v0d10v5  w=1   l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmdoff  hold_off  vbn      vss     vss  sky130_fd_pr__nfet_g5v0d10v5  w=1   l=20
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-* 0.9 pF gate capacitor
-xmtoff  vss       hold_off vss     vss  sky130_fd_pr__nfet_g5v0d10v5  w=18  l=17
-+ ad=5.4  as=5.4  pd=37.2  ps=37.2
-xmkoff  sense     hold_off keep_off vss sky130_fd_pr__nfet_g5v0d10v5  w=1   l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmloff  keep_off  cmp      vss     vss  sky130_fd_pr__nfet_g5v0d10v5  w=1   l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 
 .ends comparator

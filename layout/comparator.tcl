@@ -1,5 +1,5 @@
 # ==============================================================================
-# comparator.tcl   Common-gate comparator with its sinks, output stage and timers
+# comparator.tcl   Common-gate comparator with its sinks and output stage
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -28,25 +28,6 @@ proc device {type parameters x y} {
     select clear
 }
 
-# Turned clockwise by 90 degrees about its centre, so a gate contacted at the
-# bottom ends up on the left and the diffusions lie above and below the gate.
-# Magic turns the selection about its lower-left corner, so the device is
-# moved by the centre of its new bounding box.
-proc turned {type parameters x y} {
-    box 0 0 0 0
-    sky130::sky130_fd_pr__${type}_g5v0d10v5_draw \
-        [dict merge [sky130::sky130_fd_pr__${type}_g5v0d10v5_defaults] $parameters]
-    box -45um -45um 45um 45um
-    select area
-    rotate 90
-    lassign [select bbox] left bottom right top
-    set centre_x [magic::i2u [expr {($left + $right) / 2}]]
-    set centre_y [magic::i2u [expr {($bottom + $top) / 2}]]
-    move e [format %.3fum [expr {$x + $::shift - $centre_x}]]
-    move n [format %.3fum [expr {$y + $::shift - $centre_y}]]
-    select clear
-}
-
 # ------------------------------------------------------------------------------
 # Placement
 # ------------------------------------------------------------------------------
@@ -55,7 +36,6 @@ proc turned {type parameters x y} {
 # every finger sees the same neighbours. The sink strings are placed S C C S
 # over C S S C (S on sense, C on common) and the hysteresis row lies below
 # them. The gain stage and the inverters stand in a column at the right.
-# The least on and off time circuits fill a band above the pair (see Timers).
 
 set pair_x     {-31.305 -10.435 10.435 31.305}
 set pair_y     13.3
@@ -87,7 +67,7 @@ set lines       {level 49.85 cmp 50.4 rise 50.95 sense 51.5}
 set line_width  0.37
 
 set ring_x     {-41.9 52.6}
-set ring_y     {-2.5 41.5}
+set ring_y     {-2.5 21.3}
 set ring_half  0.5
 
 proc line_x {net} {
@@ -367,227 +347,11 @@ via [expr {$column_x - 0.5}] [expr {($out_bottom + $out_top) / 2.0}]
 via [expr {$column_x + 0.5}] [expr {($out_bottom + $out_top) / 2.0}]
 
 # vertical lines
-set line_ends {sense {-0.1 28.45}  level {-0.6 21.75}  rise {3.04 14.93}  cmp {-1.83 12.09}}
-dict for {net ends} $line_ends {
+foreach {net bottom top} {sense -0.1 16.93  level -0.6 18.27  rise 3.04 14.93  cmp -1.83 12.09} {
     lassign [line_x $net] left right
-    lassign $ends bottom top
     rect m1 $left $bottom $right $top
 }
 via [link_x sense] [expr {($sense_bottom + $sense_top) / 2.0}]
-
-# ------------------------------------------------------------------------------
-# Timers
-# ------------------------------------------------------------------------------
-# The timer PMOS continue the output column in wells merged with its own,
-# and each drains straight across to the gate of its clamp. The clamps stand
-# in a column over the level and sense lines, gates on the left and current
-# flowing upwards, so level and sense reach only the drain of their own
-# clamp. The discharge devices, the third inverter's NMOS and the gate
-# capacitors lie to the left, fed on met2 above the pair.
-
-set charger_y         {21.9 25.2 28.5}
-set clamp_x           49.9
-set clamp_y           {22.1 25.4 28.7 32.0}
-set discharge_y       22.9
-set on_switch_x       16.6
-set on_discharge_x    29.5
-set off_discharge_at  {16.0 29.3}
-set inverter_at       {39.0 27.8}
-set plate_x           {-12.3 -31.6}
-set plate_y           30.96
-set bus_x             {41.5 41.87}
-set vbn_channel       {40.45 40.82}
-
-set gate_down         {w 1  l 0.5 topc 0}
-set gate_up           {w 1  l 0.5 botc 0}
-set long              {w 1  l 20  topc 0}
-set plate             {w 18 l 17  topc 0}
-
-# xmcon, xmi3p, xmcoff
-foreach y $charger_y {
-    device pfet $gate_down $column_x $y
-}
-
-# xmkon, xmlon, xmkoff, xmloff
-foreach y $clamp_y {
-    turned nfet $gate_down $clamp_x $y
-}
-
-# xmson, xmdon, xmdoff
-device nfet $gate_up $on_switch_x    $discharge_y
-device nfet $long    $on_discharge_x $discharge_y
-device nfet $long    {*}$off_discharge_at
-
-# xmi3n
-turned nfet $gate_down {*}$inverter_at
-
-# xmton, xmtoff
-foreach x $plate_x {
-    device nfet $plate $x $plate_y
-}
-
-lassign $charger_y         on_y closed_y off_y
-lassign $off_discharge_at  off_discharge_x off_discharge_y
-lassign $inverter_at       inverter_x inverter_y
-lassign $bus_x             bus_left bus_right
-set bus_centre   [expr {($bus_left + $bus_right) / 2.0}]
-set clamp_gate   [expr {$clamp_x - 0.505}]
-set drain_left   [expr {$column_x + 0.28}]
-set drain_right  [expr {$column_x + 0.51}]
-set plate_bar    [expr {$plate_y - 9.12}]
-
-# ------------------------------------------------------------------------------
-# Timer wiring: chargers and clamps
-# ------------------------------------------------------------------------------
-
-foreach y $charger_y {
-    # source to the out stub and the well
-    via [expr {$column_x - 0.395}] [expr {$y + 0.18}]
-    rect li [expr {$column_x - 1.15}] [expr {$y + 0.1}] [expr {$column_x - 0.31}] [expr {$y + 0.6}]
-
-    # drain across to the clamp gate
-    rect m1 $drain_left [expr {$y + 0.05}] $clamp_gate [expr {$y + 0.35}]
-
-    # drain up, to leave westwards over the source
-    rect m1 $drain_left [expr {$y + 0.6}] $drain_right [expr {$y + 1.14}]
-}
-
-# closed from the gate of xmcon up to the gate of xmlon
-set jump_x 47.485
-rect m1 [expr {$column_x - 0.1}] [expr {$on_y - 0.77}] [expr {$jump_x + 0.18}] [expr {$on_y - 0.51}]
-via $jump_x [expr {$on_y - 0.64}]
-rect m2 [expr {$jump_x - 0.13}] [expr {$on_y - 0.64}] [expr {$jump_x + 0.13}] [expr {$closed_y + 0.2}]
-via $jump_x [expr {$closed_y + 0.2}]
-
-# cmp gates of xmi3p and xmcoff to the bus
-foreach y [list $closed_y $off_y] {
-    rect m1 $bus_left [expr {$y - 0.77}] [expr {$column_x + 0.1}] [expr {$y - 0.51}]
-    via $bus_centre [expr {$y - 0.64}]
-}
-
-# series links, and the vss ends of xmlon and xmloff
-foreach {lower upper} $clamp_y {
-    rect m1 $clamp_x [expr {$lower + 0.3}] [expr {$clamp_x + 0.3}] [expr {$upper - 0.3}]
-    rect li $clamp_x [expr {$upper + 0.35}] [expr {$clamp_x + 0.3}] [expr {$upper + 1.1}]
-}
-
-# clamp rings to the vss ring
-foreach y $clamp_y {
-    rect li [expr {$clamp_x + 1.225}] [expr {$y - 0.1}] [expr {$ring_right + 0.085}] [expr {$y + 0.1}]
-}
-
-# sense into xmkoff
-set sense_y [expr {[lindex $clamp_y 2] - 0.4}]
-rect m1 [expr {$clamp_x + 0.4}] [expr {$sense_y - 0.15}] [lindex [line_x sense] 1] [expr {$sense_y + 0.15}]
-
-# Above the end of the rise line a vss strip keeps level and sense apart. It
-# is tied to the ring of xmkon.
-set shield_x      [expr {([lindex [line_x level] 1] + [lindex [line_x sense] 0]) / 2.0}]
-set shield_bottom [expr {[lindex [dict get $line_ends rise] 1] + 0.14}]
-set shield_top    [expr {[lindex $clamp_y 0] - 1.065}]
-rect m1 [expr {$shield_x - 0.15}] $shield_bottom [expr {$shield_x + 0.15}] [expr {$shield_top + 0.15}]
-place [expr {$shield_x - 0.085}] [expr {$shield_top - 0.085}] \
-      [expr {$shield_x + 0.085}] [expr {$shield_top + 0.085}]
-sky130::mcon_draw
-
-# ------------------------------------------------------------------------------
-# Timer wiring: cmp and vbn
-# ------------------------------------------------------------------------------
-# cmp is taken from the drain of xmi2p and crosses the column westwards on
-# met2, so it passes neither the level nor the sense line, then climbs the
-# channel between the pair and the column. vbn runs from its port along the
-# bottom on met2, under the sink rows and away from their sense tracks, and
-# climbs the same channel further left.
-
-set tap_y [expr {[lindex $column_y 4] + 0.2}]
-via [expr {$column_x + 0.395}] $tap_y
-rect m2 $bus_left [expr {$tap_y - 0.18}] [expr {$column_x + 0.525}] [expr {$tap_y + 0.18}]
-via $bus_centre $tap_y
-rect m1 $bus_left [expr {$tap_y - 0.13}] $bus_right 20.66
-via $bus_centre 20.5
-rect m2 $bus_left 20.34 $bus_right 32.16
-
-# to xmloff
-via $bus_centre [lindex $clamp_y 3]
-rect m1 $bus_left [expr {[lindex $clamp_y 3] - 0.15}] $clamp_gate [expr {[lindex $clamp_y 3] + 0.15}]
-
-# to xmi3n
-set inverter_gate [expr {$inverter_x - 1.05}]
-via $bus_centre [expr {$off_y - 0.64}]
-rect m2 [expr {$inverter_gate - 0.13}] [expr {$off_y - 0.82}] $bus_right [expr {$off_y - 0.46}]
-via $inverter_gate [expr {$off_y - 0.64}]
-rect m1 [expr {$inverter_x - 1.3}] [expr {$inverter_y - 0.23}] \
-        [expr {$inverter_x - 0.6}] [expr {$inverter_y + 0.23}]
-
-# vbn from its port
-lassign $vbn_channel channel_left channel_right
-rect m2 [expr {($vbn_left + $vbn_right) / 2.0}] -1.8 $channel_right -1.44
-via [expr {($channel_left + $channel_right) / 2.0}] -1.62
-rect m1 $channel_left -1.75 $channel_right 21.12
-rect m1 [expr {$on_switch_x - 2.3}] 20.75 $channel_right 21.12
-
-# gates of xmdon and xmdoff
-rect m1 [expr {$on_discharge_x - 0.2}] 20.75 [expr {$on_discharge_x + 0.2}] [expr {$discharge_y - 0.6}]
-rect m1 [expr {$on_switch_x - 2.3}] 20.75 [expr {$on_switch_x - 1.93}] [expr {$off_discharge_y - 0.6}]
-
-# ------------------------------------------------------------------------------
-# Timer wiring: discharge and gate capacitors
-# ------------------------------------------------------------------------------
-# hold_on and hold_off cross under the anode stub on met1.
-
-lassign $plate_x on_plate_x off_plate_x
-
-# hold_on to xmdon and over to xmton
-set hold_y [expr {$on_y + 0.99}]
-rect m1 [expr {$on_discharge_x + 10.03}] [expr {$hold_y - 0.15}] $drain_right [expr {$hold_y + 0.15}]
-via 40.3 $hold_y
-rect m2 2.14 [expr {$hold_y - 0.15}] 40.46 [expr {$hold_y + 0.15}]
-via 2.3 $hold_y
-rect m1 -2.8 [expr {$hold_y - 0.15}] 2.48 [expr {$hold_y + 0.15}]
-rect m1 -2.8 [expr {$plate_bar - 0.115}] -2.5 [expr {$hold_y + 0.15}]
-rect m1 [expr {$on_plate_x + 7.7}] [expr {$plate_bar - 0.115}] -2.5 [expr {$plate_bar + 0.115}]
-
-# closed to xmi3n and the gate of xmson
-set closed_line [expr {$closed_y + 0.99}]
-rect m1 [expr {$on_switch_x - 0.15}] [expr {$closed_line - 0.15}] $drain_right [expr {$closed_line + 0.15}]
-rect m1 $inverter_x [expr {$closed_line - 0.14}] [expr {$inverter_x + 0.3}] [expr {$inverter_y - 0.35}]
-rect m1 [expr {$on_switch_x - 0.15}] [expr {$discharge_y + 0.6}] [expr {$on_switch_x + 0.15}] [expr {$closed_line + 0.15}]
-
-# hold_off to xmdoff and over to xmtoff
-set hold_y [expr {$off_y + 0.99}]
-rect m1 [expr {$off_discharge_x + 10.03}] [expr {$hold_y - 0.15}] $drain_right [expr {$hold_y + 0.15}]
-via 27.6 $hold_y
-rect m2 2.14 [expr {$hold_y - 0.15}] 27.76 [expr {$hold_y + 0.15}]
-via 2.3 $hold_y
-rect m1 -2.48 [expr {$hold_y - 0.15}] 2.48 [expr {$hold_y + 0.15}]
-via -2.3 $hold_y
-rect m2 [expr {$off_plate_x - 0.16}] [expr {$hold_y - 0.15}] -2.14 [expr {$hold_y + 0.15}]
-via $off_plate_x $hold_y
-rect m1 [expr {$off_plate_x - 0.15}] [expr {$plate_bar - 0.115}] \
-        [expr {$off_plate_x + 0.15}] [expr {$hold_y + 0.15}]
-
-# run_on between xmson and xmdon
-rect m1 [expr {$on_switch_x + 0.28}] 22.6 [expr {$on_discharge_x - 10.03}] 22.95
-
-# vss ends to the rings
-rect li [expr {$on_switch_x - 1.15}] 22.4 [expr {$on_switch_x - 0.3}] 23.0
-rect li [expr {$off_discharge_x - 10.9}] 29.2 [expr {$off_discharge_x - 10.05}] 29.8
-rect li [expr {$inverter_x - 0.1}] 28.2 [expr {$inverter_x + 0.2}] 28.9
-foreach x $plate_x {
-    rect li [expr {$x - 9.4}] 30.0 [expr {$x - 8.56}] 31.0
-    rect li [expr {$x + 8.56}] 30.0 [expr {$x + 9.4}] 31.0
-}
-
-# Rings of the left timer devices, chained on li to the vss ring, because
-# the substrate alone does not join them for LVS.
-rect li 39.9 24.2 40.2 26.7
-rect li 17.6 21.55 18.7 21.75
-rect li 17.3 24.2 17.6 28.0
-rect li -3.07 30.0 5.27 30.3
-rect li $ring_left 30.0 -40.9 31.0
-foreach x $plate_x {
-    rect li [expr {$x - 0.5}] 40.7 [expr {$x + 0.5}] [lindex $ring_y 1]
-}
 
 # ------------------------------------------------------------------------------
 # Substrate ties
