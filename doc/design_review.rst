@@ -60,14 +60,18 @@ table.
      - After turn-off the anode jumps to k times the turn-off trip, and a
        positive trip fires the switch again.
      - major
-     - Turn-off trip about 1 mV above zero with an offset sigma of 1.3 mV,
-       turn-on trip of 80 to 120 mV, and least on and off times of 28 to
-       48 us, which keep each new state past the anode's jump.
+     - Turn-off trip about 1 mV above zero with an offset sigma of 1.3 mV and
+       a turn-on trip of 80 to 120 mV, so k times the trip stays below the
+       turn-on trip up to about 2 kOhm. At 5 kOhm (k = 37) the mismatch tail
+       is open (failure note 11).
      - 30 mismatch samples of the rectify bench at tt, ss_cold and ff_hot,
        1 kOhm, 2.05 kOhm and 5 kOhm sources, both locked amplitudes
-       (section 3): @@DR3MM@@. With the nominal trip moved to +6.2 mV (tt)
-       and +8.0 mV (ff_hot) on a copy, the 5 kOhm source still gives two
-       turn-ons a period (failure note 11).
+       (section 3): two turn-ons a period in all 186 runs at 1 kOhm,
+       in 185 of 186 at 2.05 kOhm (one sample at ss_cold, 2.0 V gives
+       three) and in 182 of 186 at 5 kOhm (three at ss_cold, four at
+       ff_hot). Three attempts at least on and off times
+       were withdrawn (failure note 11), so the 5 kOhm case stays in the
+       pending list.
    * - DR4
      - Input pairs of 8 um2 give a sigma of 6 to 7.5 mV and fail the offset
        row for some seed sets.
@@ -83,7 +87,14 @@ table.
        charge of one period, and no figure when out drifts more than 0.2 mV a
        period over the measured periods.
      - tcltest case drifting 1 mV a period returns its known efficiency from
-       the efficiency procedure, and the script prints no figure. @@DR5@@
+       the efficiency procedure, and the script prints no figure. Moving the
+       search's start by +-20 mV (``--at search_shift=0.02`` and ``-0.02`` at
+       tt, 2.75 V, 20 kOhm) leaves the efficiency at 96.209 % and out at
+       2.2265 V. Moving the measured run's preset by +-20 mV (``--at
+       shift=...``) makes the bench print no figure (drift of 1.13 and
+       1.14 mV). The efficiency procedure on those waveforms gives 96.32 and
+       96.09 %, 0.12 points from the settled figure, while out is 15.5 mV
+       off, which is why the drift gate stands.
    * - DR6
      - Between the driver's threshold and the comparator's floor nothing holds
        the gate low, so the start may rest on the body diode, which in silicon
@@ -102,7 +113,11 @@ table.
      - minor
      - Ramps at 30 V/s, each starting beyond both trips.
      - ``signoff sim signoff/odiode.toml offset --samples 0 --at rate=120``
-       against the default 30 V/s: @@DR7@@
+       against the default 30 V/s: the turn-off trip
+       moves by 0.44 mV at tt (1.03 to 0.59 mV), 0.39 mV at ss_cold and
+       0.49 mV at ff_hot, so the turn-off delay is 4.4 to 5.5 us. The
+       larger input pair made the comparator slower than the plan's 3 us,
+       which at 30 V/s moves the trip by under 0.2 mV.
    * - DR8
      - Pulse current, conduction loss and the split of the comparator current
        were misquoted in the budget.
@@ -202,7 +217,142 @@ signoff/odiode.toml rectify --samples 30 --at amp=A --at rload=R --at
 rsrc=S``) at each corner. The following table gives the pulse count, the
 worst reverse charge and the efficiency spread of the 31 runs at each point.
 
-@@MM@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude, load
+     - Source
+     - Two turn-ons
+     - Turn-ons seen
+     - Worst reverse (%)
+     - Efficiency (%)
+   * - tt
+     - 2.75 V, 20 kOhm
+     - 1 kOhm
+     - 31 of 31
+     - 2
+     - 0.149
+     - 96.11 to 96.38
+   * - tt
+     - 2.0 V, 50 kOhm
+     - 1 kOhm
+     - 31 of 31
+     - 2
+     - 0.203
+     - 95.88 to 96.75
+   * - tt
+     - 2.75 V, 20 kOhm
+     - 2.05 kOhm
+     - 31 of 31
+     - 2
+     - 0.109
+     - 96.23 to 96.53
+   * - tt
+     - 2.0 V, 50 kOhm
+     - 2.05 kOhm
+     - 31 of 31
+     - 2
+     - 0.191
+     - 96.06 to 96.98
+   * - tt
+     - 2.75 V, 20 kOhm
+     - 5 kOhm
+     - 31 of 31
+     - 2
+     - 0.070
+     - 95.73 to 96.12
+   * - tt
+     - 2.0 V, 50 kOhm
+     - 5 kOhm
+     - 31 of 31
+     - 2
+     - 0.124
+     - 95.87 to 96.92
+   * - ss_cold
+     - 2.75 V, 20 kOhm
+     - 1 kOhm
+     - 31 of 31
+     - 2
+     - 0.290
+     - 96.41 to 96.63
+   * - ss_cold
+     - 2.0 V, 50 kOhm
+     - 1 kOhm
+     - 31 of 31
+     - 2
+     - 0.474
+     - 96.28 to 97.00
+   * - ss_cold
+     - 2.75 V, 20 kOhm
+     - 2.05 kOhm
+     - 31 of 31
+     - 2
+     - 0.233
+     - 96.48 to 96.72
+   * - ss_cold
+     - 2.0 V, 50 kOhm
+     - 2.05 kOhm
+     - 30 of 31
+     - 2, 3
+     - 0.404
+     - 96.40 to 97.17
+   * - ss_cold
+     - 2.75 V, 20 kOhm
+     - 5 kOhm
+     - 30 of 31
+     - 2, 3
+     - 0.147
+     - 95.78 to 96.10
+   * - ss_cold
+     - 2.0 V, 50 kOhm
+     - 5 kOhm
+     - 30 of 31
+     - 2, 3
+     - 0.762
+     - 95.76 to 96.93
+   * - ff_hot
+     - 2.75 V, 20 kOhm
+     - 1 kOhm
+     - 31 of 31
+     - 2
+     - 0.062
+     - 95.69 to 96.03
+   * - ff_hot
+     - 2.0 V, 50 kOhm
+     - 1 kOhm
+     - 31 of 31
+     - 2
+     - 0.074
+     - 95.17 to 96.22
+   * - ff_hot
+     - 2.75 V, 20 kOhm
+     - 2.05 kOhm
+     - 31 of 31
+     - 2
+     - 0.039
+     - 95.86 to 96.23
+   * - ff_hot
+     - 2.0 V, 50 kOhm
+     - 2.05 kOhm
+     - 31 of 31
+     - 2
+     - 0.038
+     - 95.39 to 96.49
+   * - ff_hot
+     - 2.75 V, 20 kOhm
+     - 5 kOhm
+     - 30 of 31
+     - 2, 4
+     - 0.012
+     - 95.49 to 95.96
+   * - ff_hot
+     - 2.0 V, 50 kOhm
+     - 5 kOhm
+     - 30 of 31
+     - 2, 4
+     - 0.010
+     - 95.25 to 96.50
 
 The light-load bench ran with 30 samples at 1 MOhm (``signoff sim
 signoff/odiode.toml rectify_light --samples 30 --at rload=1e6 --at

@@ -125,34 +125,53 @@ sense, so sense sits between rise, which moves the other way at each edge,
 and the vss ring. The coupling to the gain stage output fell to 1.3 fF, and
 the same 31 samples count two turn-ons at ss_cold, tt and ff_hot.
 
-11. Re-firing at a 5 kOhm source
-================================
+11. Re-firing at a 5 kOhm source (open)
+=======================================
 
 With the turn-off trip about 1 mV above zero, 30 mismatch samples of the
 drawn rectifier at a 5 kOhm source gave more than two turn-ons a period in
-one sample at tt (3) and in one sample at each amplitude at ff_hot (6 and 4),
-while the 1 kOhm and 2.05 kOhm sources gave two in every sample at every
-corner. At 5 kOhm the anode moves by 37 times the switch drop when the
+one sample at tt (3 turn-ons) and in one sample at each amplitude at ff_hot
+(6 and 4), while the 1 kOhm and 2.05 kOhm sources gave two in every sample
+at every corner (``signoff sim signoff/odiode.toml rectify --samples 30 --at
+rsrc=5000``). At 5 kOhm the anode moves by 37 times the switch drop when the
 switch closes or opens, so a sample whose turn-off trip sits 3 to 4 mV above
-zero turned off again right after turn-on, where the current is still small,
+zero turns off again right after turn-on, where the current is still small,
 or on again right after turn-off, where the anode jumps above the turn-on
-trip. The comparator now holds each new state for 28 to 48 us (ss_cold to
-tt, on a copy of the offset bench that saves the timer nodes). Gate capacitors of 0.9 pF,
-charged while the switch is in the other state and run down by 0.4 of a bias
-unit, clamp the gain stage output after turn-on and the sense node after
-turn-off. With the anode side narrowed to move the nominal trip to +6.2 mV
-at tt and +8.0 mV at ff_hot, four times the offset sigma, the schematic
-rectifier still counts two turn-ons a period at a 5 kOhm source, and
-without the timers it counts 6 and 14.
+trip. Three attempts to hold each new state for 30 to 50 us were made and
+withdrawn. Each added 0.9 pF gate capacitors, charged while the switch was in
+the other state and run down by 0.4 of a bias unit, that clamped the gain
+stage output after turn-on and the sense node after turn-off.
 
-12. Switch held on by its own timer
-===================================
+- Timers charged and cleared by rise. In the quiescent bench at ff, -20 C
+  and 2.75 V, started with the switch forced on, the on-side clamp and the
+  gain stage settled halfway (level at 1.0 V, rise at 1.7 V), which kept the
+  timer charged, so the switch stayed on and drew 3.2 mA through the idle
+  converter.
+- The on-side timer run from a third inverter. The quiescent point let go
+  (0.43 uA), and with the nominal trip moved to +6.2 mV at tt and +8.0 mV at
+  ff_hot on a copy, the schematic rectifier kept two turn-ons a period at
+  5 kOhm where it had 6 and 14 without timers. On the drawn comparator, one
+  of 31 samples at ss_cold, 2.75 V, 1 kOhm lost a whole half wave: cmp rested
+  at 1.0 V while the comparator tried to turn on, which charged the off-side
+  timer and clamped sense.
+- The off-side timer run from a fourth inverter, tried on the extracted
+  comparator netlist edited to match. The 1 kOhm source gave two turn-ons in
+  all samples at every corner, but at 5 kOhm two samples at ss_cold, 2.75 V
+  and one at ff_hot, 2.0 V gave no figure, with the switch turning on only
+  after the body diode had conducted.
 
-The first cut of the on-side timer was charged and cleared by rise, the
-output of the first inverter. In the quiescent bench at ff, -20 C and 2.75 V,
-started with the switch forced on, the timer's clamp and the gain stage
-settled halfway: level at 1.0 V, rise at 1.7 V, which kept the timer's PMOS
-charger partly on and the timer charged, so the switch stayed on and drew
-3.2 mA through the idle converter. The timer now runs from a third inverter
-(closed), whose full swing shuts the charger, and the same point lets go
-(iq_on_ua 0.43 uA).
+The comparator is back to the circuit without timers, and the guard of the
+design review against a second turn-on at a 5 kOhm source under mismatch
+stays open in the sign-off's pending list with the figures of the design
+review's mismatch table.
+
+12. A turn-on lost to a long time step
+======================================
+
+The rectify bench took steps of up to 2 us. At ss_cold, 2.75 V, 20 kOhm and
+a 1 kOhm source, one mismatch sample turned off 0.65 us after a turn-on and
+stayed off for the rest of that half wave, so out drifted by 0.63 mV and the
+run gave no figure. The same run with steps of at most 1 us, 0.5 us or
+0.2 us turned on once a half wave, so the solver had landed the latched
+comparator in the wrong state across the step. The bench now takes steps of
+at most 1 us in every run.

@@ -68,7 +68,7 @@ logic, so it has no logic bench, flow or logic fault.
 
 ## 2 Layout
 
-The whole rectifier is 146 by 80 um (11,695 um2 of cells). The converter and
+The whole rectifier is 143.5 by 81.5 um (11,695 um2). The converter and
 the pass switch stand at the left in substrate and n-well guard rings. The
 bias, the gate driver turned upside down and the comparator stand in a column
 at the right, with the driver's vbp pad facing the bias's between two out
