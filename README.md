@@ -39,18 +39,41 @@ trim or digital pin.
 The table below gives every row of the specification with its worst figure over
 the corners it names. Every figure comes from the drawn leaf blocks, extracted
 by Magic with capacitance only and wired by the schematic top level
-(`signoff run signoff/odiode.toml`), except the offset row, whose 30 mismatch
-samples run on the same extracted blocks, and the model row, which has no
-figure yet. They come from one `make test` run in a clean clone of commit
-@@COMMIT@@ on @@DATE@@.
+(`signoff run signoff/odiode.toml`). The offset row's 30 mismatch samples
+run on the same extracted blocks, and the model row has no figure yet. All
+figures in this section come from one `make test` run in a clean clone of
+commit e548eb2 on 2026-12-22.
 
-@@TABLE@@
+| Row | Limit | Worst figure | Where | Status |
+|-----|-------|--------------|-------|--------|
+| efficiency_typical | at least 85 % | 96.21 % | tt amp=2.75 rload=20000 | met |
+| efficiency_high_amplitude | at least 75 % | 95.81 % | ff_hot amp=2.75 rload=20000 | met |
+| efficiency_low_amplitude | at least 75 % | 95.52 % | ff_hot amp=2.0 rload=50000 | met |
+| cold_start | at most 60 ms | 1.421 ms | ss_cold | met |
+| reverse_high_amplitude | at most 5 % | 0.05077 % | ss_cold amp=2.75 rload=20000 | met |
+| reverse_low_amplitude | at most 5 % | 0.03109 % | ss_cold amp=2.0 rload=50000 | met |
+| quiescent_current | at most 2 uA | 0.4404 uA | tt | met |
+| comparator_offset | -30 to 30 mV | -2.6 to 5.0 mV | tt, mean and 3 sigma of 30 samples | met |
+| model_agreement | -3 to 3 points | none | | open, no model yet |
+| function_typical | at least 2.1 V | 2.227 V | tt amp=2.75 rload=20000 | met |
+| function_corners | at least 1.6 V | 1.759 V | ff_hot amp=2.0 rload=50000 | met |
+| single_pulse_high_amplitude | exactly 2 | 2 | tt amp=2.75 rload=20000 | met |
+| single_pulse_low_amplitude | exactly 2 | 2 | tt amp=2.0 rload=50000 | met |
+| bias_startup | at least 10 nA | 56.92 nA | ss_cold | met |
+| efficiency_typical_stretch | at least 90 % | 96.21 % | tt amp=2.75 rload=20000 | met (stretch) |
+| quiescent_current_stretch | at most 1 uA | 0.4404 uA | tt | met (stretch) |
 
 The project adds rows of its own, also on the extracted leaf blocks. The two
 start rows run at ss_cold with the switch body diode modelled as the kit's
 vertical PNP, whose collector current is lost to the substrate.
 
-@@OWN@@
+| Row | Limit | Worst figure | Where | Status |
+|-----|-------|--------------|-------|--------|
+| restart_after_decay | at most 20 ms | 1.376 ms | ss_cold | met |
+| cold_start_body_pnp | at most 60 ms | 1.405 ms | ss_cold | met |
+| idle_current_on_state | at most 2 uA | 0.6715 uA | ff_hot temp=85 vdd=3.3 | met |
+| light_load_reverse | at most 5 % | 0.6696 % | ss_cold amp=2.75 periods=8 rload=1000000 | met |
+| light_load_pulses | at most 2 | 2 | tt amp=2.0 periods=8 rload=200000 | met |
 
 The drawn blocks and the drawn top level are signed off in their own
 configurations, with zero DRC errors in the kit's KLayout deck and in Magic's
@@ -58,13 +81,23 @@ full rules and an LVS match for each cell. Each block has one row of its own,
 from a short bench of that block with its next stage as load, and the whole
 drawn rectifier, top-level wiring included, has one row at tt.
 
-@@BLOCKS@@
+| Row | Limit | Worst figure | Where | Status |
+|-----|-------|--------------|-------|--------|
+| converter_resistance | at most 110 Ohm | 92.32 Ohm | ff_hot | met |
+| switch_resistance | at most 300 Ohm | 239.5 Ohm | ss_cold | met |
+| driver_gate_rise | at most 0.5 us | 0.2244 us | tt | met |
+| bias_block_startup | at least 10 nA | 56.92 nA | ss_cold | met |
+| comparator_turnon | 60 to 150 mV | 83.34 mV | ss_cold | met |
+| top_efficiency | at least 85 % | 96.21 % | tt amp=2.75 rload=20000 | met |
 
 The sign-off prints SIGNOFF OPEN for `signoff/odiode.toml`, because the
 Verilog-A model, its agreement row, the sweep and the datasheet are not built
 yet, and SIGNOFF PASS for `signoff/odiode_blocks.toml` and
-`signoff/odiode_top.toml`. `signoff/pending` lists what is open. This IP has no
-logic, so it has no logic bench, flow or logic fault.
+`signoff/odiode_top.toml`. `signoff/pending` lists what is open, including one
+guard of the design review that is not met: under mismatch a few samples turn
+the switch on three or four times a period at 2.05 and 5 kOhm sources (design
+review, section 3, and failure note 11). This IP has no logic, so it has no
+logic bench, flow or logic fault.
 
 ## 2 Layout
 
