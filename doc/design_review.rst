@@ -9,7 +9,7 @@ design, the test or run that covers it and the result. Unless a figure says
 otherwise it comes from the drawn leaf blocks, extracted by Magic with
 capacitance only and wired by the schematic top level
 (``signoff/odiode.toml``), and it names the command that made it. The runs
-were made on commit @@COMMIT@@, whose circuits and layouts are those of the
+were made on commit e548eb2, whose circuits and layouts are those of the
 release described in the README.
 
 1. Findings on the plan
@@ -41,7 +41,7 @@ table.
        a gate that starts in the wrong state or crosses the wrong way
        (tcltest ``offset-*`` cases, including a swapped edge). The rectify
        bench prints the reverse charge carried while the gate is low
-       (``reverse_on_pct``): @@REVON@@.
+       (``reverse_on_pct``): at most 0.048 % of forward charge over every rectify row of the sign-off.
    * - DR2
      - The passive path crosses 1.6 V in the first half wave and falls back
        in every trough, so "first time at 1.6 V" reports a start that never
@@ -78,7 +78,7 @@ table.
      - major
      - PMOS pair of 264 and 288 um2 at L = 8 um, sinks of 64 um2 a side.
      - ``make offset`` (300 samples at tt): @@DR4@@. The 30-sample row gives
-       @@OFFSETROW@@.
+       -2.6 to 5.0 mV (mean and 3 sigma).
    * - DR5
      - The buffer settles with a time constant of 28 to 41 ms, so four
        periods from a wrong preset read a wrong efficiency and out.
@@ -104,9 +104,15 @@ table.
        vbp, and a native gate hold keeps the gate at vss while the bias is
        dead.
      - Coldstart prints the highest gate voltage before the bias reaches half
-       its final current: @@DR6@@. The row cold_start_body_pnp, a cold start
+       its final current: 0.145 V at
+       ss_cold, 1.07 V at tt and 1.00 V at ff_hot. With the PMOS gain
+       stage, cmp rests high (switch off) as soon as the bias runs, so once
+       the gate hold lets go the gate follows out for a few microseconds,
+       until the comparator turns the switch on. The bias then carries about
+       30 % of its final current, and out is near 1.05 V, so the start is
+       not delayed: 1.35 ms at tt. The row cold_start_body_pnp, a cold start
        at ss_cold with the body junction modelled as the kit's PNP, gives
-       @@PNP@@.
+       1.405 ms.
    * - DR7
      - The comparator lag moves the trip by 2 to 3 mV, so a fast ramp reads a
        flattering offset.
@@ -132,7 +138,8 @@ table.
      - critical
      - Seven bias units switched onto the anode-side drain while the switch
        is off, so the turn-on trip rises to 80 to 120 mV.
-     - Offset bench trips @@TRIPS@@. Rectify counts two turn-ons a period at
+     - Offset bench trips at 30 V/s: turn-on 99.9, 83.3 and 119.6 mV, turn-off
+       +1.03, +0.92 and +1.79 mV at tt, ss_cold and ff_hot. Rectify counts two turn-ons a period at
        every corner and both amplitudes (``signoff run
        signoff/odiode.toml``).
    * - SR1
@@ -145,7 +152,7 @@ table.
        a native detector that works at out = 0.6 V.
      - Row restart_after_decay at ss_cold (2.0 V, 500 Hz, 1 kOhm, 100 nF,
        50 kOhm, body junction as the kit's PNP, out and gate preset to 0.6 V)
-       gives @@RESTART@@.
+       gives 1.376 ms.
 
 2. Findings on the first landing
 ================================
@@ -173,7 +180,7 @@ table.
        after a buffer ramp from 0 V.
      - Row idle_current_on_state: the idle current from the forced on state
        is at most 2 uA at every corner, 1.6, 2.75 and 3.3 V, -20, 27 and
-       85 C. Worst @@RV1@@. The switch lets go at every point.
+       85 C. Worst 0.67 uA (ff_hot, 85 C, 3.3 V). The switch lets go at every point.
    * - RV2
      - At light load the switch conducted backwards after each peak, 4.5 to
        9.1 % reverse charge at 200 kOhm and 28 to 32 % at 1 MOhm, with a
@@ -181,7 +188,8 @@ table.
      - major
      - Same as RV1.
      - Rows light_load_reverse and light_load_pulses at 200 kOhm and 1 MOhm,
-       both amplitudes, every corner, over eight periods: @@RV2@@. The
+       both amplitudes, every corner, over eight periods: reverse charge at most 0.67 %
+       (ss_cold, 2.75 V, 1 MOhm) and at most two turn-ons in any period. The
        rectify bench prints the reverse charge while the gate is low.
    * - RV3
      - At a 1 MOhm load 7 of 30 samples gave no figure, because the preset
@@ -191,7 +199,10 @@ table.
        the Illinois halving. At light load the switch fires in some half
        waves only, so the light-load figures are taken over eight periods.
      - 30 samples at 1 MOhm, both amplitudes, at tt, ss_cold and ff_hot
-       (section 3): @@RV3@@.
+       (section 3): every one of the 186 runs gives a figure. At most two
+       turn-ons a period in every run, but 3 of 186 runs exceed 5 % reverse
+       charge (worst 13.7 % at ss_cold, 2.75 V), in samples whose turn-off
+       trip lies below zero. That tail stays in the pending list.
    * - RV4
      - The README's results did not say which figures were extracted.
      - minor
@@ -359,7 +370,58 @@ signoff/odiode.toml rectify_light --samples 30 --at rload=1e6 --at
 periods=8``). The following table gives the figures of the 31 runs at each
 point.
 
-@@LIGHT@@
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude
+     - Runs with figures
+     - Turn-ons a period
+     - Worst reverse (%)
+     - Worst reverse while on (%)
+     - Efficiency (%)
+   * - tt
+     - 2.0 V
+     - 31 of 31
+     - 0 to 1
+     - 1.793
+     - 1.719
+     - 74.8 to 86.7
+   * - tt
+     - 2.75 V
+     - 31 of 31
+     - 1 to 2
+     - 5.221
+     - 5.116
+     - 78.1 to 85.5
+   * - ss_cold
+     - 2.0 V
+     - 31 of 31
+     - 1 to 2
+     - 5.028
+     - 4.948
+     - 77.3 to 90.6
+   * - ss_cold
+     - 2.75 V
+     - 31 of 31
+     - 1 to 2
+     - 13.665
+     - 13.568
+     - 78.2 to 85.7
+   * - ff_hot
+     - 2.0 V
+     - 31 of 31
+     - 0 to 1
+     - 0.348
+     - 0.304
+     - 65.9 to 81.2
+   * - ff_hot
+     - 2.75 V
+     - 31 of 31
+     - 1 to 2
+     - 1.166
+     - 1.094
+     - 71.1 to 83.0
 
 4. Not checked
 ==============
