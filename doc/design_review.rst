@@ -77,7 +77,9 @@ table.
        row for some seed sets.
      - major
      - PMOS pair of 264 and 288 um2 at L = 8 um, sinks of 64 um2 a side.
-     - ``make offset`` (300 samples at tt): @@DR4@@. The 30-sample row gives
+     - ``make offset`` (300 samples at tt): a turn-off trip of +1.09 mV mean
+       and 1.38 mV sigma (-3.05 to +5.24 mV at 3 sigma), on the extracted
+       comparator, against a hand value of 2.5 mV at most. The 30-sample row gives
        -2.6 to 5.0 mV (mean and 3 sigma).
    * - DR5
      - The buffer settles with a time constant of 28 to 41 ms, so four
@@ -214,14 +216,112 @@ table.
 
 Each block's shortest bench, and the whole rectifier, ran once outside CI at
 the crossings that the specification's ranges allow, with a scratch
-configuration of the drawn blocks (``signoff sim CONFIG BENCH --corner C
+configuration of the drawn blocks (kind analog, the five leaf layouts and the
+crossing corners) (``signoff sim CONFIG BENCH --corner C
 --samples 0``). Its corners are slow at 85 C and 1.6 V (ss_hot), fast at
 -20 C and 1.6 V (ff_cold_low), slow at -20 C and 3.3 V (ss_high), and
 passives against transistors: fast at 85 C and 3.3 V with high resistors and
 capacitors (ff_rc_high) and slow at -20 C and 1.6 V with low ones
 (ss_rc_low). The following table gives the figures.
 
-@@CROSS@@
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_cold_low
+     - ss_high
+     - ff_rc_high
+     - ss_rc_low
+   * - Bias start (nA)
+     - 99.2
+     - 61.1
+     - 88.1
+     - 91.4
+     - 83.7
+   * - Converter resistance (Ohm)
+     - 105.6
+     - 69.7
+     - 79.9
+     - 92.3
+     - 79.9
+   * - Switch resistance (Ohm)
+     - 268.9
+     - 195.3
+     - 134.2
+     - 149.3
+     - 239.5
+   * - Gate rise (us)
+     - 0.109
+     - 0.170
+     - 0.291
+     - 0.293
+     - 0.122
+   * - Turn-on trip (mV)
+     - 114.4
+     - 83.8
+     - 89.2
+     - 113.1
+     - 88.0
+   * - Turn-off trip (mV)
+     - 3.40
+     - 1.54
+     - -0.40
+     - 1.36
+     - 0.94
+   * - Cold start (ms)
+     - 1.347
+     - 1.345
+     - 1.424
+     - 1.288
+     - 1.425
+   * - Idle current (uA)
+     - 0.495
+     - 0.294
+     - 0.414
+     - 0.476
+     - 0.402
+   * - Idle current from the on state (uA)
+     - 0.495
+     - 0.294
+     - 0.414
+     - 0.476
+     - 0.402
+   * - Efficiency, 2.75 V, 20 kOhm (%)
+     - 95.41
+     - 96.84
+     - 96.45
+     - 95.98
+     - 96.36
+   * - Turn-ons, 2.75 V, 20 kOhm
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+   * - Efficiency, 2.0 V, 50 kOhm (%)
+     - 95.31
+     - 96.88
+     - 96.37
+     - 96.05
+     - 96.13
+   * - Settled out, 2.0 V, 50 kOhm (V)
+     - 1.753
+     - 1.771
+     - 1.765
+     - 1.760
+     - 1.764
+   * - Turn-ons, 2.0 V, 50 kOhm
+     - 2
+     - 2
+     - 2
+     - 2
+     - 2
+
+Every block works at every crossing, and every row holds there. The
+turn-off trip is highest slow and hot (+3.40 mV) and lowest slow at 3.3 V
+and -20 C (-0.40 mV), where the switch still lets go at idle, because the
+idle current from the on state equals the one after a buffer ramp.
 
 The rectify bench ran with 30 fixed-seed mismatch samples (``signoff sim
 signoff/odiode.toml rectify --samples 30 --at amp=A --at rload=R --at
