@@ -8,6 +8,7 @@ TEMP    ?=
 SIGNOFF ?= signoff
 TCLSH   ?= tclsh
 MAGIC   ?= magic
+OPENVAF ?= openvaf
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS   = converter pass_switch comparator gate_driver bias
 
@@ -20,7 +21,7 @@ corner.ff_hot  = ff_hot
 signoff_corner = $(or $(corner.$(CORNER)),$(error unknown CORNER '$(CORNER)': use tt, ss or ff))
 temperature = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim coldstart offset quiescent bias restart layout lvs pex picture test unit signoff clean
+.PHONY: sim coldstart offset quiescent bias restart model layout lvs pex picture test unit signoff clean
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -44,6 +45,17 @@ restart:
 offset:
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 --seed 0
 	$(TCLSH) measure/samples.tcl offset_mv build/signoff/odiode.sim.offset/spec/offset/*/post.log
+
+# ------------------------------------------------------------------------------
+# Model
+# ------------------------------------------------------------------------------
+# Every simulation of the sign-off loads the compiled model.
+
+model: build/model/odiode.osdi
+
+build/model/odiode.osdi: model/odiode.va
+	@mkdir -p build/model
+	$(OPENVAF) $< -o $@
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -80,7 +92,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: unit layout signoff
+test: unit layout model signoff
 
 unit:
 	$(TCLSH) tests/all.tcl

@@ -29,7 +29,7 @@ rload  buf 0 {rload}
 
 * Each run starts with the switch off, as at the zero crossing where it
 * starts, because the operating point can pick either state of the
-* comparator and of its hold timers.
+* comparator.
 .ic v(xdut.gate)={vpre} v(xdut.cmp)={vpre}
 
 * stimulus values for the control section
@@ -139,8 +139,10 @@ let iin  = i(vsense)
 let vout = v(out)
 let iout = i(vbuf)
 let gate = v(xdut.gate)
+let period = 1 / v(probe_freq)
+let periods = v(probe_periods)
 set wr_singlescale
 set wr_vecnames
-wrdata rectify.dat vin iin vout iout gate
+wrdata rectify.dat vin iin vout iout gate period periods
 .endc
 .end

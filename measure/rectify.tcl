@@ -4,12 +4,13 @@
 
 source [file join [file dirname [file normalize [info script]]] wave.tcl]
 
-wave::main {FILE PERIOD PERIODS} {
-    lassign $argv path period count
-    set period [wave::number PERIOD $period positive]
-    set count [wave::number PERIODS $count positive]
+# The run writes its period and the count of measured periods as columns.
+wave::main {FILE} {
+    set data [wave::load [lindex $argv 0] {vin iin vout iout gate period periods}]
+    set period [wave::setting $data period]
+    set count [wave::setting $data periods]
     if {$count != int($count)} {
-        wave::fail "PERIODS must be a whole number, got $count"
+        wave::fail "periods must be a whole number, got $count"
     }
-    wave::rectify [wave::load $path {vin iin vout iout gate}] $period [expr {int($count)}]
+    wave::rectify $data $period [expr {int($count)}]
 }

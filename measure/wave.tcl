@@ -57,8 +57,9 @@ proc wave::main {usage script} {
 # Reading
 # ------------------------------------------------------------------------------
 
-# Returns a dict of column lists, time first, for the named columns.
-proc wave::load {path names} {
+# Returns a dict of column lists, time first, for the named columns. A sweep
+# names its own first column, which is then returned under that name.
+proc wave::load {path names {scale time}} {
     variable number_form
     if {![file isfile $path]} {
         fail "no waveform file $path"
@@ -83,10 +84,10 @@ proc wave::load {path names} {
         # header
         if {![llength $header]} {
             set header $fields
-            if {[lindex $header 0] ne "time"} {
-                fail "$path: first column is '[lindex $header 0]', not 'time'"
+            if {[lindex $header 0] ne $scale} {
+                fail "$path: first column is '[lindex $header 0]', not '$scale'"
             }
-            set wanted [list time {*}$names]
+            set wanted [list $scale {*}$names]
             set indices {}
             foreach name $wanted {
                 set found [lsearch -all -exact $header $name]
@@ -116,7 +117,7 @@ proc wave::load {path names} {
         }
         set time [lindex $values [lindex $indices 0]]
         if {$previous ne {} && $time < $previous} {
-            fail "$path line $line_number: time decreases from $previous to $time"
+            fail "$path line $line_number: $scale decreases from $previous to $time"
         }
         set previous $time
         foreach name $wanted index $indices {
@@ -127,10 +128,25 @@ proc wave::load {path names} {
     if {![llength $header]} {
         fail "$path has no header line"
     }
-    if {[llength [dict get $columns time]] < 2} {
+    if {[llength [dict get $columns $scale]] < 2} {
         fail "$path has fewer than 2 rows"
     }
     return $columns
+}
+
+# A run setting written as a column, the same on every row and positive
+proc wave::setting {data name} {
+    set values [dict get $data $name]
+    set value [lindex $values 0]
+    foreach other $values {
+        if {abs($other - $value) > 1e-9 * abs($value)} {
+            fail "column '$name' is not constant: $value and $other"
+        }
+    }
+    if {$value <= 0} {
+        fail "column '$name' must be positive, got $value"
+    }
+    return $value
 }
 
 # ------------------------------------------------------------------------------

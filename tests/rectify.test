@@ -165,19 +165,19 @@ test rectify-range-one "one period counts every pulse" -body {
 } -result {3 3}
 
 test rectify-script-halves "two half periods of the base case" -body {
-    testing::expect [testing::run rectify.tcl [testing::case rectify_base] 1e-3 2] 0 [list \
-        [list efficiency_pct [known rectify_base efficiency] 1e-2] \
-        [list reverse_pct    [known rectify_base reverse]    5e-4] \
-        [list reverse_on_pct [reverse_on rectify_base 2e-3]  1e-6] \
-        [list vout_v         [known rectify_base vout]       2e-5] \
+    testing::expect [testing::run rectify.tcl [testing::case rectify_halves]] 0 [list \
+        [list efficiency_pct [known rectify_halves efficiency] 1e-2] \
+        [list reverse_pct    [known rectify_halves reverse]    5e-4] \
+        [list reverse_on_pct [reverse_on rectify_halves 2e-3]  1e-6] \
+        [list vout_v         [known rectify_halves vout]       2e-5] \
         {pulses 1 0} \
         {pulses_fewest 1 0} \
         {drift_mv 0 1e-6}]
 } -result ok
 
 test rectify-script-count "a fractional count of periods fails" -body {
-    testing::expect [testing::run rectify.tcl [testing::case rectify_base] 1e-3 1.5] 1 {
-        {Error "PERIODS must be a whole number, got 1.5"}
+    testing::expect [testing::run rectify.tcl [testing::case rectify_fraction]] 1 {
+        {Error "periods must be a whole number, got 1.5"}
     }
 } -result ok
 
@@ -186,7 +186,7 @@ test rectify-script-count "a fractional count of periods fails" -body {
 # ------------------------------------------------------------------------------
 
 test rectify-script-base "script prints every figure of the base period" -body {
-    testing::expect [testing::run rectify.tcl [testing::case rectify_base] 2e-3 1] 0 [list \
+    testing::expect [testing::run rectify.tcl [testing::case rectify_base]] 0 [list \
         [list efficiency_pct [known rectify_base efficiency] 1e-2] \
         [list reverse_pct    [known rectify_base reverse]    5e-4] \
         [list reverse_on_pct [reverse_on rectify_base 2e-3]  1e-6] \
@@ -196,7 +196,7 @@ test rectify-script-base "script prints every figure of the base period" -body {
 } -result ok
 
 test rectify-script-four "small drift still gives every figure" -body {
-    testing::expect [testing::run rectify.tcl [testing::case rectify_four] 2e-3 1] 0 [list \
+    testing::expect [testing::run rectify.tcl [testing::case rectify_four]] 0 [list \
         [list efficiency_pct [known rectify_four efficiency] 1e-2] \
         [list reverse_pct    [known rectify_four reverse]    5e-4] \
         [list reverse_on_pct [reverse_on rectify_four 2e-3]  1e-6] \
@@ -206,52 +206,74 @@ test rectify-script-four "small drift still gives every figure" -body {
 } -result ok
 
 test rectify-script-drift "a drift of 1 mV leaves no figure" -body {
-    testing::expect [testing::run rectify.tcl [testing::case rectify_drift] 2e-3 1] 0 {
+    testing::expect [testing::run rectify.tcl [testing::case rectify_drift]] 0 {
         {drift_mv 1 1e-5}
         {note "out drifted 1.000 mV over the measured period, no figure"}
     }
 } -result ok
 
 test rectify-script-sag "a falling out is judged by the size of its drift" -body {
-    testing::expect [testing::run rectify.tcl [testing::case rectify_sag] 2e-3 1] 0 {
+    testing::expect [testing::run rectify.tcl [testing::case rectify_sag]] 0 {
         {drift_mv -0.5 1e-5}
         {note "out drifted -0.500 mV over the measured period, no figure"}
     }
 } -result ok
 
 test rectify-script-missing "a missing file fails" -body {
-    testing::expect [testing::run rectify.tcl [testing::case absent] 2e-3 1] 1 {
+    testing::expect [testing::run rectify.tcl [testing::case absent]] 1 {
         {Error "no waveform file *absent.dat"}
     }
 } -result ok
 
 test rectify-script-garbled "a garbled field fails" -body {
-    testing::expect [testing::run rectify.tcl [testing::case rectify_garbled] 2e-3 1] 1 {
+    testing::expect [testing::run rectify.tcl [testing::case rectify_garbled]] 1 {
         {Error "*line 23: '1.2.3' is not a number"}
     }
 } -result ok
 
 test rectify-script-column "a missing column fails" -body {
-    testing::expect [testing::run rectify.tcl [testing::case coldstart_dip] 2e-3 1] 1 {
+    testing::expect [testing::run rectify.tcl [testing::case coldstart_dip]] 1 {
         {Error "*has no column 'vin'"}
     }
 } -result ok
 
 test rectify-script-long "a period longer than the data fails" -body {
-    testing::expect [testing::run rectify.tcl [testing::case rectify_base] 3e-3 1] 1 {
+    testing::expect [testing::run rectify.tcl [testing::case rectify_long]] 1 {
         {Error "period of 0.003 s is longer than the data*"}
     }
 } -result ok
 
 test rectify-script-arguments "a missing argument fails" -body {
-    testing::expect [testing::run rectify.tcl [testing::case rectify_base]] 1 {
-        {Error "usage: tclsh rectify.tcl FILE PERIOD PERIODS"}
+    testing::expect [testing::run rectify.tcl] 1 {
+        {Error "usage: tclsh rectify.tcl FILE"}
     }
 } -result ok
 
-test rectify-script-period "a period with a unit fails" -body {
-    testing::expect [testing::run rectify.tcl [testing::case rectify_base] 2ms 1] 1 {
-        {Error "PERIOD must be a number, got '2ms'"}
+test rectify-script-extra "a period given as an argument fails" -body {
+    testing::expect [testing::run rectify.tcl [testing::case rectify_base] 2e-3 1] 1 {
+        {Error "usage: tclsh rectify.tcl FILE"}
+    }
+} -result ok
+
+# ------------------------------------------------------------------------------
+# Run settings
+# ------------------------------------------------------------------------------
+
+test rectify-setting-constant "a constant column gives its value" -body {
+    wave::setting [dict create period {2e-3 2e-3 2e-3}] period
+} -result 2e-3
+
+test rectify-setting-varied "a column that changes fails" -body {
+    wave::setting [dict create period {2e-3 2e-3 1e-3}] period
+} -returnCodes error -result "column 'period' is not constant: 2e-3 and 1e-3"
+
+test rectify-setting-negative "a negative period fails" -body {
+    wave::setting [dict create period {-2e-3 -2e-3}] period
+} -returnCodes error -result "column 'period' must be positive, got -2e-3"
+
+test rectify-script-settings "a file without the period column fails" -body {
+    testing::expect [testing::run rectify.tcl [testing::case rectify_old]] 1 {
+        {Error "*has no column 'period'"}
     }
 } -result ok
 

@@ -75,7 +75,7 @@ proc grid {start end times} {
 # ------------------------------------------------------------------------------
 
 proc row {values} {
-    join [lmap value $values {format "% .7e" $value}] " "
+    join [lmap value $values {format "% .6e" $value}] " "
 }
 
 proc write_case {name header lines} {
@@ -100,7 +100,16 @@ proc garble {lines line_index field_index text} {
 # Rectifier periods
 # ------------------------------------------------------------------------------
 
-proc rectify_lines {shape} {
+# The run's period and count of periods are written as two more columns.
+proc rectify_lines {shape {written_period {}} {written_count {}}} {
+    set defaults [dict create written_period [dict get $shape period] written_count 1]
+    set shape [dict merge $defaults $shape]
+    if {$written_period ne {}} {
+        dict set shape written_period $written_period
+    }
+    if {$written_count ne {}} {
+        dict set shape written_count $written_count
+    }
     dict with shape {}
     set omega [expr {2 * $cases::pi / $period}]
     set step [expr {$period / $steps}]
@@ -133,7 +142,7 @@ proc rectify_lines {shape} {
         }
         set iout [expr {$load + $load_ripple * sin(2 * $phase)}]
         set gate [expr {$vout * (1.0 - [pulldown $pulses $edge $phase])}]
-        lappend lines [row [list $time $vin $iin $vout $iout $gate]]
+        lappend lines [row [list $time $vin $iin $vout $iout $gate $written_period $written_count]]
     }
 
     # a time point repeated, as at a breakpoint
@@ -141,10 +150,17 @@ proc rectify_lines {shape} {
     linsert $lines $middle [lindex $lines $middle]
 }
 
-set header "time vin iin vout iout gate"
+set header "time vin iin vout iout gate period periods"
 dict for {name shape} $cases::rectify {
     write_case $name $header [rectify_lines $shape]
 }
+set base [dict get $cases::rectify rectify_base]
+write_case rectify_fraction $header [lrange [rectify_lines $base 1e-3 1.5] 0 40]
+write_case rectify_long $header [lrange [rectify_lines $base 3e-3 1] 0 40]
+
+# a file written before the run's settings were columns
+write_case rectify_old "time vin iin vout iout gate" \
+    [lmap line [lrange [rectify_lines $base] 0 40] {row [lrange [regexp -all -inline {\S+} $line] 0 end-2]}]
 write_case rectify_garbled $header \
     [garble [lrange [rectify_lines [dict get $cases::rectify rectify_base]] 0 40] 20 3 1.2.3]
 
@@ -247,3 +263,41 @@ write_case wave_decreasing "time level ramp" [lreplace $lines 4 4 [row {1.5e-3 1
 write_case wave_single_row "time level ramp" [lrange $lines 0 0]
 write_case wave_word "time level ramp" [garble $lines 3 2 high]
 write_case wave_no_time "level time ramp" $lines
+
+# ------------------------------------------------------------------------------
+# Loss budgets
+# ------------------------------------------------------------------------------
+
+# The lead row holds the values of the step before the last, as the period
+# before would, and the middle step is written twice.
+proc loss_lines {shape names} {
+    set steps [expr {[llength [dict get $shape vin]] - 1}]
+    set step [expr {[dict get $shape period] / $steps}]
+    set rows [list [list 0.0 [expr {$steps - 1}]]]
+    for {set index 0} {$index <= $steps} {incr index} {
+        lappend rows [list [expr {[dict get $shape lead] + $index * $step}] $index]
+        if {$index == $steps / 2} {
+            lappend rows [lindex $rows end]
+        }
+    }
+
+    set lines {}
+    foreach pair $rows {
+        lassign $pair time index
+        set values [list $time]
+        foreach name $names {
+            set value [dict get $shape $name]
+            lappend values [expr {[llength $value] > 1 ? [lindex $value $index] : $value}]
+        }
+        lappend lines [row $values]
+    }
+    return $lines
+}
+
+set names {vin iin vout iout period periods p_converter p_switch p_comparator p_driver p_bias}
+set header "time $names"
+dict for {name shape} $cases::loss {
+    write_case $name $header [loss_lines $shape $names]
+}
+write_case loss_garbled $header \
+    [garble [lrange [loss_lines [dict get $cases::loss loss_base] $names] 0 3] 2 8 1.2.3]

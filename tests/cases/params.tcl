@@ -61,6 +61,10 @@ namespace eval cases {
         {span 2e-3 steps 48 current -1.2e-4 settle 0.0 dense {}}]
     dict set rectify rectify_sag   [dict merge $common {steps 60 drift -0.5e-3 dense {}}]
 
+    # written as two measured periods of half the length
+    dict set rectify rectify_halves [dict merge $common \
+        {steps 120 dense {} written_period 1e-3 written_count 2}]
+
     unset alpha quarter centers single split first second third common
 }
 
@@ -143,4 +147,30 @@ namespace eval cases {
     }]
 
     unset common
+}
+
+# ------------------------------------------------------------------------------
+# Loss budgets
+# ------------------------------------------------------------------------------
+# One period in equal steps after a lead, every column piecewise linear so
+# that trapezoids are exact. A list gives a column's value at each step, a
+# single number holds it constant. SI units.
+
+namespace eval cases {
+    variable loss {}
+
+    dict set loss loss_base {
+        lead         2e-5
+        period       2e-3
+        periods      1
+        vin          {0 2 2 2 0 -2 -2 -2 0}
+        iin          {-1e-4 1e-4 3e-4 3e-4 1e-4 -1e-4 -3e-4 -3e-4 -1e-4}
+        vout         2.0
+        iout         1.5e-4
+        p_converter  {8e-6 16e-6 24e-6 24e-6 8e-6 16e-6 24e-6 24e-6 8e-6}
+        p_switch     {4e-6 12e-6 20e-6 20e-6 4e-6 12e-6 20e-6 20e-6 4e-6}
+        p_comparator 3e-6
+        p_driver     {0 0 8e-6 0 0 0 8e-6 0 0}
+        p_bias       1e-6
+    }
 }

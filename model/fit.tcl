@@ -1,0 +1,248 @@
+# ==============================================================================
+# fit.tcl   Model parameters from block runs
+# ==============================================================================
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] measure wave.tcl]
+
+namespace eval fit {
+    variable ln2 [expr {log(2.0)}]
+    variable knees {0.02 0.03 0.04 0.05 0.07 0.1 0.14 0.2}
+}
+
+proc fit::fail {message} {
+    return -code error -errorcode {FIT INPUT} $message
+}
+
+# Same smooth corner as the model's softplus
+proc fit::softplus {x knee} {
+    if {$x > 30 * $knee} {
+        return $x
+    }
+    expr {$knee * log(1 + exp($x / $knee))}
+}
+
+# ------------------------------------------------------------------------------
+# Switch conductance
+# ------------------------------------------------------------------------------
+# The law is g = beta * vov / (1 + theta * vov) with vov = softplus(drive -
+# vt, knee): a channel in triode whose mobility falls with its gate drive.
+
+proc fit::law {drive beta vt knee theta} {
+    set overdrive [softplus [expr {$drive - $vt}] $knee]
+    expr {$beta * $overdrive / (1 + $theta * $overdrive)}
+}
+
+# Sum of squared relative misses with the best beta, which has a closed form
+# for fixed vt, knee and theta. Returns {error beta worst}.
+proc fit::conductance_error {drives conductances vt knee theta} {
+    set ratios {}
+    foreach drive $drives conductance $conductances {
+        lappend ratios [expr {[law $drive 1.0 $vt $knee $theta] / $conductance}]
+    }
+    set sum 0.0
+    set squares 0.0
+    foreach ratio $ratios {
+        set sum [expr {$sum + $ratio}]
+        set squares [expr {$squares + $ratio * $ratio}]
+    }
+    if {$squares <= 0} {
+        return {}
+    }
+    set beta [expr {$sum / $squares}]
+    set error 0.0
+    set worst 0.0
+    foreach ratio $ratios {
+        set miss [expr {$beta * $ratio - 1}]
+        set error [expr {$error + $miss * $miss}]
+        set worst [expr {max($worst, abs($miss))}]
+    }
+    list $error $beta $worst
+}
+
+# Returns {beta vt knee theta worst}: the law through the points by least
+# relative error, from a coarse grid and then a pattern search that halves
+# its steps, and the worst relative miss of the fit.
+proc fit::conductance {drives conductances} {
+    if {[llength $drives] != [llength $conductances] || [llength $drives] < 4} {
+        fail "conductance fit needs four or more drive and conductance pairs"
+    }
+    foreach conductance $conductances {
+        if {$conductance <= 0} {
+            fail "conductance fit got a conductance of $conductance S"
+        }
+    }
+
+    # coarse grid
+    set best {}
+    foreach knee {0.02 0.05 0.1} {
+        for {set step 0} {$step <= 125} {incr step} {
+            set vt [expr {-0.5 + 0.02 * $step}]
+            for {set index 0} {$index <= 20} {incr index} {
+                set theta [expr {0.1 * $index}]
+                set result [conductance_error $drives $conductances $vt $knee $theta]
+                if {$result ne {} && ($best eq {} || [lindex $result 0] < [lindex $best 0])} {
+                    set best [list {*}$result $vt $knee $theta]
+                }
+            }
+        }
+    }
+
+    # pattern search
+    lassign $best error beta worst vt knee theta
+    set steps [dict create vt 0.01 knee 0.01 theta 0.05]
+    for {set round 0} {$round < 40} {incr round} {
+        set moved 0
+        foreach name {vt knee theta} {
+            foreach sign {1 -1} {
+                set trial [dict create vt $vt knee $knee theta $theta]
+                dict set trial $name [expr {[dict get $trial $name] + $sign * [dict get $steps $name]}]
+                if {[dict get $trial knee] < 0.005 || [dict get $trial theta] < 0} {
+                    continue
+                }
+                set result [conductance_error $drives $conductances \
+                                [dict get $trial vt] [dict get $trial knee] [dict get $trial theta]]
+                if {$result ne {} && [lindex $result 0] < $error} {
+                    lassign $result error beta worst
+                    dict with trial {}
+                    set moved 1
+                }
+            }
+        }
+        if {!$moved} {
+            dict for {name size} $steps {
+                dict set steps $name [expr {$size / 2}]
+            }
+        }
+    }
+    list $beta $vt $knee $theta $worst
+}
+
+# ------------------------------------------------------------------------------
+# Junction
+# ------------------------------------------------------------------------------
+
+# Returns {is n} of is * exp(v / (n kT/q)) through the points, by least
+# squares on the log of the current.
+proc fit::diode {volts currents temperature} {
+    if {[llength $volts] != [llength $currents] || [llength $volts] < 3} {
+        fail "diode fit needs three or more voltage and current pairs"
+    }
+    set count 0
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach volt $volts current $currents {
+        if {$current <= 0} {
+            fail "diode fit got a current of $current A at $volt V"
+        }
+        set y [expr {log($current)}]
+        incr count
+        set sx [expr {$sx + $volt}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $volt * $volt}]
+        set sxy [expr {$sxy + $volt * $y}]
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / ($count * $sxx - $sx * $sx)}]
+    if {$slope <= 0} {
+        fail "diode current does not rise with voltage"
+    }
+    set intercept [expr {($sy - $slope * $sx) / $count}]
+    set thermal [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
+    list [expr {exp($intercept)}] [expr {1.0 / ($slope * $thermal)}]
+}
+
+# ------------------------------------------------------------------------------
+# Comparator
+# ------------------------------------------------------------------------------
+
+# Straight line through two points, as {offset slope}
+proc fit::line {x0 y0 x1 y1} {
+    if {$x1 == $x0} {
+        fail "line fit needs two different abscissae, got $x0 twice"
+    }
+    set slope [expr {double($y1 - $y0) / ($x1 - $x0)}]
+    list [expr {$y0 - $slope * $x0}] $slope
+}
+
+# Row position of the first gate crossing of out/2 in the given direction
+# (fall is a turn-on) between two times
+proc fit::gate_edge {data from to direction} {
+    set times [dict get $data time]
+    set first [wave::locate $times $from]
+    set last [wave::locate $times $to]
+    set crossings [wave::crossings $times [wave::gate_margin $data]]
+    foreach crossing $crossings {
+        lassign $crossing time position found
+        if {$position >= $first && $position <= $last && $found eq $direction} {
+            return $position
+        }
+    }
+    fail [format "gate has no %s crossing of out/2 between %.6g and %.6g s" $direction $from $to]
+}
+
+proc fit::window_mean {data name from to} {
+    set times [dict get $data time]
+    set first [wave::locate $times $from]
+    set last [wave::locate $times $to]
+    set slice_times [wave::slice $times $first $last]
+    set area [wave::integral $slice_times [wave::slice [dict get $data $name] $first $last]]
+    expr {$area / ($to - $from)}
+}
+
+# A first-order lag tau moves a trip by slope * tau * ln 2 on a ramp, so two
+# ramps of different slope give the lag and the trip at zero slope.
+proc fit::lag {trip_slow slope_slow trip_fast slope_fast} {
+    variable ln2
+    if {$slope_fast == $slope_slow} {
+        fail "lag fit needs two different ramp slopes"
+    }
+    set tau [expr {($trip_fast - $trip_slow) / (($slope_fast - $slope_slow) * $ln2)}]
+    if {$tau <= 0} {
+        fail [format "the faster ramp trips earlier (%.4g V against %.4g V), no lag" \
+                  $trip_fast $trip_slow]
+    }
+    list [expr {$trip_slow - $slope_slow * $tau * $ln2}] $tau
+}
+
+# Figures of one comparator run. The schedule is a dict of windows, each
+# {from to} or {from to slope}, as the anode waveform was written.
+proc fit::comparator {data schedule} {
+    set figures [dict create]
+    set vdiff [dict get $data vdiff]
+    set vout [dict get $data vout]
+
+    # start of the gate drive
+    lassign [dict get $schedule start] from to
+    dict set figures v_start [wave::at $vout [gate_edge $data $from $to rise]]
+
+    # trips on the slow and fast ramps
+    foreach {window direction} {
+        rise_slow fall rise_fast fall
+        fall_slow rise fall_fast rise
+    } {
+        lassign [dict get $schedule $window] from to rate
+        set trips($window) [wave::at $vdiff [gate_edge $data $from $to $direction]]
+        set rates($window) $rate
+    }
+    lassign [lag $trips(rise_slow) $rates(rise_slow) $trips(rise_fast) $rates(rise_fast)] \
+        trip_on tau_on
+    lassign [lag $trips(fall_slow) $rates(fall_slow) $trips(fall_fast) $rates(fall_fast)] \
+        trip_off tau_off
+    if {$trip_off >= $trip_on} {
+        fail [format "turn-off trip %.4g V is not below the turn-on trip %.4g V" \
+                  $trip_off $trip_on]
+    }
+    dict set figures trip_on $trip_on
+    dict set figures trip_off $trip_off
+    dict set figures tau_on $tau_on
+    dict set figures tau_off $tau_off
+
+    # supply currents, switch off and on
+    foreach {window suffix} {idle off held on} {
+        lassign [dict get $schedule $window] from to
+        dict set figures iq_$suffix [window_mean $data iout $from $to]
+        dict set figures ia_$suffix [window_mean $data ianode $from $to]
+    }
+    return $figures
+}
