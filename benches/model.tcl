@@ -331,6 +331,9 @@ proc model::main {} {
         lappend lines vt_${side}_v [dict get $parameters vt_$side]
         lappend lines fit_miss_${side}_pct [expr {100 * [dict get $parameters worst_$side]}]
     }
+    set level [dict get $results transistor vout_v]
+    lappend lines trip_off_mv [expr {1e3 * ([dict get $parameters trip_off_0]
+                                            + [dict get $parameters trip_off_1] * $level)}]
     lappend lines n_body [dict get $parameters n_body]
     lappend lines v_start_v [dict get $parameters v_start]
     return $lines

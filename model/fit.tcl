@@ -90,7 +90,7 @@ proc fit::conductance {drives conductances} {
     # pattern search
     lassign $best error beta worst vt knee theta
     set steps [dict create vt 0.01 knee 0.01 theta 0.05]
-    for {set round 0} {$round < 40} {incr round} {
+    for {set round 0} {$round < 200} {incr round} {
         set moved 0
         foreach name {vt knee theta} {
             foreach sign {1 -1} {

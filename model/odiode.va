@@ -52,9 +52,12 @@ module odiode_fit(inp, inn, out, vss, anode, gate);
     parameter real v_start = 0.9;
 
     // Numerical constants, not fitted: the decision width is far below the
-    // hysteresis, and the gate node gets a capacitance only to carry the lag.
-    parameter real width = 0.2m from (0:inf);
+    // hysteresis, the gate node gets a capacitance only to carry the lag, and
+    // every channel keeps a leak so that the floating input has an operating
+    // point.
+    parameter real width  = 0.2m from (0:inf);
     parameter real c_gate = 1p from (0:inf);
+    parameter real g_leak = 1p from [0:inf);
 
     real v_inp, v_inn, v_anode, v_out, v_gate, v_sense;
     real g_n1, g_n2, g_p1, g_p2, g_s;
@@ -78,7 +81,7 @@ module odiode_fit(inp, inn, out, vss, anode, gate);
         real drive, beta, vt, knee, theta, overdrive;
         begin
             overdrive = softplus(drive - vt, knee);
-            channel = beta * overdrive / (1 + theta * overdrive);
+            channel = beta * overdrive / (1 + theta * overdrive) + g_leak;
         end
     endfunction
 

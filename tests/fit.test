@@ -1,0 +1,213 @@
+# ==============================================================================
+# fit.test   Model parameter fits
+# ==============================================================================
+
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure {*}$argv
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+source [file join $testing::root model fit.tcl]
+
+# ------------------------------------------------------------------------------
+# Switch conductance
+# ------------------------------------------------------------------------------
+# Conductances drawn from the law itself, so the fit must give them back.
+
+proc law_points {beta vt knee theta} {
+    set drives {}
+    set conductances {}
+    for {set step 0} {$step <= 21} {incr step} {
+        set drive [expr {1.2 + 0.1 * $step}]
+        lappend drives $drive
+        lappend conductances [fit::law $drive $beta $vt $knee $theta]
+    }
+    list $drives $conductances
+}
+
+proc relative {expected actual} {
+    expr {abs($actual / $expected - 1)}
+}
+
+test fit-conductance-law "a conductance law is found again" -body {
+    lassign [fit::conductance {*}[law_points 0.02 0.85 0.06 0.3]] beta vt knee theta worst
+    list [expr {[relative 0.02 $beta] < 0.02}] [expr {abs($vt - 0.85) < 0.01}] \
+        [expr {abs($theta - 0.3) < 0.02}] [expr {$worst < 1e-3}]
+} -result {1 1 1 1}
+
+test fit-conductance-linear "a plain linear law needs no mobility term" -body {
+    lassign [fit::conductance {*}[law_points 0.005 0.7 0.05 0.0]] beta vt knee theta worst
+    list [expr {[relative 0.005 $beta] < 0.02}] [expr {abs($vt - 0.7) < 0.01}] \
+        [expr {$theta < 0.01}] [expr {$worst < 1e-3}]
+} -result {1 1 1 1}
+
+test fit-conductance-resistance "the fitted law gives the resistance at 2.2 V within 0.1 %" -body {
+    set points [law_points 0.012 0.98 0.04 0.35]
+    set fitted [fit::conductance {*}$points]
+    relative [fit::law 2.2 0.012 0.98 0.04 0.35] [fit::law 2.2 {*}[lrange $fitted 0 3]]
+} -match within -result {0 1e-3}
+
+test fit-conductance-halved "halving every conductance halves beta alone" -body {
+    lassign [law_points 0.02 0.85 0.06 0.3] drives conductances
+    set full [fit::conductance $drives $conductances]
+    set half [fit::conductance $drives [lmap value $conductances {expr {$value / 2}}]]
+    list [format %.4f [expr {[lindex $half 0] / [lindex $full 0]}]] \
+        [expr {[lrange $half 1 3] eq [lrange $full 1 3]}]
+} -result {0.5000 1}
+
+test fit-conductance-negative "a negative conductance fails" -body {
+    fit::conductance {1.2 1.5 1.8 2.1} {0.001 0.002 -0.003 0.004}
+} -returnCodes error -result "conductance fit got a conductance of -0.003 S"
+
+test fit-conductance-short "three points are too few" -body {
+    fit::conductance {1.2 1.5 1.8} {0.001 0.002 0.003}
+} -returnCodes error -result "conductance fit needs four or more drive and conductance pairs"
+
+# ------------------------------------------------------------------------------
+# Junction
+# ------------------------------------------------------------------------------
+
+proc junction {is n temperature} {
+    set thermal [expr {1.380649e-23 * ($temperature + 273.15) / 1.602176634e-19}]
+    set volts {}
+    set currents {}
+    foreach volt {0.4 0.45 0.5 0.55 0.6} {
+        lappend volts $volt
+        lappend currents [expr {$is * exp($volt / ($n * $thermal))}]
+    }
+    list $volts $currents
+}
+
+test fit-diode-known "saturation current and ideality are found again" -body {
+    lassign [fit::diode {*}[junction 2e-13 1.4 27] 27] is n
+    list [expr {[relative 2e-13 $is] < 1e-6}] [expr {abs($n - 1.4) < 1e-6}]
+} -result {1 1}
+
+test fit-diode-temperature "the ideality follows the run temperature" -body {
+    lassign [fit::diode {*}[junction 1e-15 1.1 -20] -20] is n
+    format %.6f $n
+} -result 1.100000
+
+test fit-diode-falling "a current that falls with voltage fails" -body {
+    fit::diode {0.4 0.5 0.6} {3e-9 2e-9 1e-9} 27
+} -returnCodes error -result "diode current does not rise with voltage"
+
+test fit-diode-zero "a zero current fails" -body {
+    fit::diode {0.4 0.5 0.6} {1e-9 0 1e-7} 27
+} -returnCodes error -result "diode fit got a current of 0 A at 0.5 V"
+
+# ------------------------------------------------------------------------------
+# Lines and lags
+# ------------------------------------------------------------------------------
+
+test fit-line-rising "line through two points" -body {
+    fit::line 1.6 0.1 2.6 0.12
+} -match within2 -result {0.068 0.02 1e-12}
+
+test fit-line-order "the same line from the points in the other order" -body {
+    fit::line 2.6 0.12 1.6 0.1
+} -match within2 -result {0.068 0.02 1e-12}
+
+test fit-line-same "one abscissa twice fails" -body {
+    fit::line 1.6 0.1 1.6 0.2
+} -returnCodes error -result "line fit needs two different abscissae, got 1.6 twice"
+
+# A 5 us lag moves a trip by slope * 5 us * ln 2.
+set shift_slow [expr {30.0 * 5e-6 * log(2)}]
+set shift_fast [expr {800.0 * 5e-6 * log(2)}]
+
+test fit-lag-falling "lag and trip of two falling ramps" -body {
+    fit::lag [expr {1e-3 - $shift_slow}] -30.0 [expr {1e-3 - $shift_fast}] -800.0
+} -match within2 -result {1e-3 5e-6 1e-12}
+
+test fit-lag-rising "lag and trip of two rising ramps, given fast first" -body {
+    fit::lag [expr {0.1 + 4 * $shift_fast}] 3200.0 [expr {0.1 + $shift_slow * 4}] 120.0
+} -match within2 -result {0.1 5e-6 1e-12}
+
+test fit-lag-none "a fast ramp that trips first fails" -body {
+    fit::lag 0.1 30.0 0.09 4000.0
+} -returnCodes error -match glob -result "the faster ramp trips earlier*"
+
+# ------------------------------------------------------------------------------
+# Comparator run
+# ------------------------------------------------------------------------------
+# Out is held at 2 V and the anode swept by the schedule's ramps. The gate
+# falls to 0 at the turn-on trip plus the lag shift of each ramp and rises
+# back at the turn-off trip less its shift, each edge a straight line over
+# 2 us so that the 1 us samples place it exactly. 0.5 uA is drawn from out
+# while off, and 0.3 uA from out and 0.1 uA from anode while on.
+
+proc comparator_run {on off tau} {
+    set schedule [dict create \
+        start     {0 1e-3} \
+        idle      {0.5e-3 1e-3} \
+        rise_slow {1e-3 3e-3 100.0} \
+        held      {3e-3 4e-3} \
+        fall_slow {4e-3 6e-3 -100.0} \
+        rise_fast {6e-3 6.1e-3 2000.0} \
+        fall_fast {7e-3 7.1e-3 -2000.0}]
+    set shift [expr {$tau * log(2)}]
+    set events [list \
+        0.2e-3 0 \
+        [expr {1e-3 + ($on + 0.1 + 100.0 * $shift) / 100.0}] 1 \
+        [expr {4e-3 + (0.1 - $off + 100.0 * $shift) / 100.0}] 0 \
+        [expr {6e-3 + ($on + 0.1 + 2000.0 * $shift) / 2000.0}] 1 \
+        [expr {7e-3 + (0.1 - $off + 2000.0 * $shift) / 2000.0}] 0]
+
+    set time {}
+    foreach name {vout vdiff gate iout ianode} {
+        set $name {}
+    }
+    for {set step 0} {$step <= 7100} {incr step} {
+        set t [expr {$step * 1e-6}]
+        lappend time $t
+        lappend vout 2.0
+        if {$t < 1e-3} {
+            set v -0.1
+        } elseif {$t < 3e-3} {
+            set v [expr {-0.1 + 100.0 * ($t - 1e-3)}]
+        } elseif {$t < 4e-3} {
+            set v 0.1
+        } elseif {$t < 6e-3} {
+            set v [expr {0.1 - 100.0 * ($t - 4e-3)}]
+        } elseif {$t < 6.1e-3} {
+            set v [expr {-0.1 + 2000.0 * ($t - 6e-3)}]
+        } elseif {$t < 7e-3} {
+            set v 0.1
+        } else {
+            set v [expr {0.1 - 2000.0 * ($t - 7e-3)}]
+        }
+        lappend vdiff $v
+
+        set state 1.0
+        foreach {event next} $events {
+            set share [expr {min(1.0, max(0.0, ($t - $event) / 2e-6 + 0.5))}]
+            set state [expr {$state + ($next - $state) * $share}]
+        }
+        lappend gate [expr {2.0 * (1.0 - $state)}]
+        lappend iout [expr {0.5e-6 - 0.2e-6 * $state}]
+        lappend ianode [expr {0.1e-6 * $state}]
+    }
+    list [dict create time $time vout $vout vdiff $vdiff gate $gate iout $iout ianode $ianode] \
+        $schedule
+}
+
+proc rounded {figures} {
+    dict map {name value} $figures {format %.4g $value}
+}
+
+test fit-comparator-figures "trips, lags and currents of a known run" -body {
+    rounded [fit::comparator {*}[comparator_run 0.08 0.002 4e-6]]
+} -result [dict create v_start 2 trip_on 0.08 trip_off 0.002 tau_on 4e-06 tau_off 4e-06 \
+               iq_off 5e-07 ia_off 0 iq_on 3e-07 ia_on 1e-07]
+
+test fit-comparator-negative "a negative turn-off trip keeps its sign" -body {
+    dict get [rounded [fit::comparator {*}[comparator_run 0.08 -0.006 2e-6]]] trip_off
+} -result -0.006
+
+test fit-comparator-stuck "a gate that never falls fails" -body {
+    lassign [comparator_run 0.08 0.002 4e-6] data schedule
+    dict set data gate [lmap value [dict get $data gate] {expr {2.0}}]
+    fit::comparator $data $schedule
+} -returnCodes error -match glob -result "gate has no rise crossing of out/2 between 0 and 0.001 s"
+
+cleanupTests
