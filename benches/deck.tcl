@@ -4,6 +4,19 @@
 
 namespace eval deck {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+
+    # ngspice lines that void a run
+    variable error_form [join {
+        {^\s*((Error|ERROR|Fatal|FATAL)\y|error:)}
+        {simulation\(s\) aborted}
+        {Timestep too small}
+        {no such command}
+        {Unable to open}
+        {Too (few|many) parameters}
+        {^Undefined parameter}
+        {is not a valid .* line, ignored}
+        {could not find a valid modelname}
+    } |]
 }
 
 proc deck::fail {message} {
@@ -17,6 +30,17 @@ proc deck::read_text {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# The first line of an ngspice log that voids the run, or nothing
+proc deck::log_error {path} {
+    variable error_form
+    foreach line [split [read_text $path] \n] {
+        if {[regexp $error_form $line]} {
+            return [string trim $line]
+        }
+    }
+    return {}
 }
 
 proc deck::write_text {path text} {
