@@ -9,6 +9,7 @@ SIGNOFF ?= signoff
 TCLSH   ?= tclsh
 MAGIC   ?= magic
 OPENVAF ?= openvaf
+GNUPLOT ?= gnuplot
 MAGICRC  = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS   = converter pass_switch comparator gate_driver bias
 
@@ -21,7 +22,7 @@ corner.ff_hot  = ff_hot
 signoff_corner = $(or $(corner.$(CORNER)),$(error unknown CORNER '$(CORNER)': use tt, ss or ff))
 temperature = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim coldstart offset quiescent bias restart model layout lvs pex picture test unit signoff clean
+.PHONY: sim coldstart offset quiescent bias restart model sweep datasheet plots gnuplot layout lvs pex picture test unit signoff clean
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -57,6 +58,20 @@ build/model/odiode.osdi: model/odiode.va
 	@mkdir -p build/model
 	$(OPENVAF) $< -o $@
 
+# The model over amplitude and frequency, and a sensor burst, from a fresh
+# calibration at tt. Not part of CI.
+
+sweep: model
+	rm -rf build/sweep
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --at amp=2.75 --at rload=20000 --out build/sweep/calibration
+	@mkdir -p build/sweep/spice
+	printf '%s\n' 'set num_threads=1' 'set ng_nomodcheck' 'set norefvalue' 'set ngbehavior=hsa' \
+	  "osdi '$(CURDIR)/build/model/odiode.osdi'" > build/sweep/spice/.spiceinit
+	printf '%s\n' 'command: make sweep' "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty)" \
+	  "date: $$(date -u +%Y-%m-%d)" > build/sweep/run.txt
+	SPICE_USERINIT_DIR=$(CURDIR)/build/sweep/spice $(TCLSH) model/sweep.tcl \
+	  build/sweep/calibration/spec/model/tt_* build/sweep
+
 # ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
@@ -87,6 +102,49 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 	@rm -f $@
 	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "error: $* wrote no GDS" >&2; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Datasheet
+# ------------------------------------------------------------------------------
+# Every figure of the datasheet comes from the runs below, made afresh on one
+# commit: the three sign-off runs, 300 offset samples and the sweep. It takes
+# about a quarter of an hour on 8 cores.
+
+DATASHEET = build/datasheet
+RESULT    = $(DATASHEET)/odiode/spec
+PLOTS     = doc/transient.png doc/efficiency.png doc/coldstart.png doc/offset.png
+
+datasheet: gnuplot model layout
+	rm -rf $(DATASHEET)
+	@mkdir -p $(DATASHEET)
+	printf '%s\n' 'command: make datasheet' "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty)" \
+	  "date: $$(date -u +%Y-%m-%d)" > $(DATASHEET)/run.txt
+	for name in odiode odiode_blocks odiode_top; do \
+	  $(SIGNOFF) run signoff/$$name.toml --out $(DATASHEET)/$$name > $(DATASHEET)/$$name.log 2>&1; \
+	  tail -1 $(DATASHEET)/$$name.log; \
+	done
+	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 --seed 0 --out $(DATASHEET)/offset > $(DATASHEET)/offset.log
+	$(MAKE) sweep
+	$(TCLSH) doc/plots/samples.tcl $(DATASHEET)/offset/spec/offset $(DATASHEET)/offset.dat
+	$(MAKE) plots
+	$(TCLSH) doc/datasheet.tcl doc/datasheet.rst.in doc/datasheet.rst \
+	  $(foreach name,odiode odiode_blocks odiode_top,-values $(name)=$(DATASHEET)/$(name)/spec/values.csv) \
+	  -run $(DATASHEET)/run.txt -loss $(RESULT)/loss/tt_amp_2.75_rload_20000/command.log \
+	  -model $(RESULT)/model/tt_amp_2.75_rload_20000/command.log \
+	  -sweep build/sweep/sweep.csv -burst build/sweep/burst.csv -check build/sweep/check.csv \
+	  -sweeprun build/sweep/run.txt -failures build/sweep/failures.csv \
+	  -offset $(DATASHEET)/offset/spec/offset -report $(DATASHEET)/odiode_top/report.json
+
+# the plots of the last datasheet runs
+plots:
+	$(GNUPLOT) -e "input='$(RESULT)/rectify/tt_amp_2.75_rload_20000/rectify.dat'; output='doc/transient.png'" doc/plots/transient.gp
+	$(GNUPLOT) -e "input='build/sweep/sweep.csv'; output='doc/efficiency.png'" doc/plots/efficiency.gp
+	$(GNUPLOT) -e "input='$(RESULT)/coldstart/tt/coldstart.dat'; output='doc/coldstart.png'" doc/plots/coldstart.gp
+	$(GNUPLOT) -e "input='$(DATASHEET)/offset.dat'; output='doc/offset.png'" doc/plots/offset.gp
+
+# gnuplot from Debian, where it is missing
+gnuplot:
+	@command -v $(GNUPLOT) >/dev/null || { apt-get update -q && apt-get install -y -q gnuplot-nox; }
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -52,12 +52,13 @@ module odiode_fit(inp, inn, out, vss, anode, gate);
     parameter real v_start = 0.9;
 
     // Numerical constants, not fitted: the decision width is far below the
-    // hysteresis, the gate node gets a capacitance only to carry the lag, and
-    // every channel keeps a leak so that the floating input has an operating
-    // point.
+    // hysteresis, and the gate node gets a capacitance only to carry the lag.
+    // Every channel keeps a leak and every converter node a capacitance, so
+    // that the floating input is held while all four devices are off.
     parameter real width  = 0.2m from (0:inf);
     parameter real c_gate = 1p from (0:inf);
-    parameter real g_leak = 1p from [0:inf);
+    parameter real g_leak = 1n from [0:inf);
+    parameter real c_node = 1p from [0:inf);
 
     real v_inp, v_inn, v_anode, v_out, v_gate, v_sense;
     real g_n1, g_n2, g_p1, g_p2, g_s;
@@ -111,6 +112,9 @@ module odiode_fit(inp, inn, out, vss, anode, gate);
         I(inn, vss)   <+ g_n2 * V(inn, vss);
         I(inp, anode) <+ g_p1 * V(inp, anode);
         I(inn, anode) <+ g_p2 * V(inn, anode);
+        I(inp, vss)   <+ c_node * ddt(V(inp, vss));
+        I(inn, vss)   <+ c_node * ddt(V(inn, vss));
+        I(anode, vss) <+ c_node * ddt(V(anode, vss));
 
         // pass switch and its body diode
         g_s = channel(highest(v_anode, v_out) - v_gate, beta_s, vt_s, knee_s, theta_s);

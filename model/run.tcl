@@ -85,8 +85,8 @@ proc model::model_card {parameters} {
 }
 
 # The model in the top's place, with its switch gate as the node gate.
-proc model::model_dut {header parameters} {
-    string cat ".include $header\n" [model_card $parameters] "\n" \
+proc model::model_dut {header card} {
+    string cat ".include $header\n" [string trimright $card \n] "\n" \
         ".subckt odiode inp inn out vss\n" \
         "nmodel inp inn out vss anode gate odiode_fitted\n" \
         ".ends odiode\n"
