@@ -182,7 +182,7 @@ proc model::main {} {
     set results {}
     foreach {suffix overrides} $points {
         set folder [file join $directory model$suffix]
-        set text [deck::rectify [model_dut $header $parameters] \
+        set text [deck::rectify [model_dut $header [model_card $parameters]] \
                       -params [dict merge $locked $overrides] \
                       -ic ".ic v(xdut.gate)={vpre}"]
         run $folder rectify $text {rectify.dat}
