@@ -131,8 +131,10 @@ table.
        were misquoted in the budget.
      - minor
      - Budget corrected; reverse flow is charged against the input energy.
-     - The loss budget of the datasheet is not built yet. The efficiency
-       figures above follow that definition.
+     - The loss bench splits the transistor run at tt into block energies
+       taken at every block port, and the row loss_closure holds their sum
+       to the input within 0.5 %. The datasheet's loss budget (section 11)
+       is made from that run.
    * - DR9
      - Hysteresis by positive feedback in the gain stage refers back through
        the common-gate gain as a few mV, and the switch turns on several

@@ -175,3 +175,26 @@ run gave no figure. The same run with steps of at most 1 us, 0.5 us or
 0.2 us turned on once a half wave, so the solver had landed the latched
 comparator in the wrong state across the step. The bench now takes steps of
 at most 1 us in every run.
+
+13. Model channels too resistive at the operating drive
+========================================================
+
+The model's first channel law was a conductance linear in the smoothed gate
+drive. Fitted to the extracted converter and switch over 1.2 to 3.3 V of
+drive, it missed the resistance by up to 17 % and gave 31.4 Ohm for the
+converter NMOS at 2.2 V where the fixture read 28.4 Ohm at 2.3 V, because
+the channels' mobility falls with gate drive (``signoff sim
+signoff/odiode.toml model --corner tt`` on the tree before commit 4ccb6a3).
+The law now divides by 1 + theta times the overdrive, and the worst miss of the
+three fits is 0.4 %.
+
+14. Model with no operating point on a floating input
+======================================================
+
+With one sink string of the comparator left out, the model's rectify runs
+stopped at the operating point with a singular matrix at inn, and the sensor
+burst at 2.75 V and 500 Hz stopped at 42 ms with a time step too small at
+the generator. While all four converter channels are off, nothing but a
+1 pS leak held the floating input. Each channel now keeps a 1 nS leak and
+each converter node 1 pF to vss, which moves the model's efficiency at the
+locked point by less than 0.01 points.
