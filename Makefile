@@ -61,7 +61,7 @@ build/model/odiode.osdi: model/odiode.va
 # The model over amplitude and frequency, and a sensor burst, from a fresh
 # calibration at tt. Not part of CI.
 
-sweep: model
+sweep: model layout
 	rm -rf build/sweep
 	$(SIGNOFF) sim $(CONFIG) model --corner tt --at amp=2.75 --at rload=20000 --out build/sweep/calibration
 	@mkdir -p build/sweep/spice

@@ -126,8 +126,27 @@ rerun at tt, by:
 
     make layout lvs pex
 
-The tests run the reductions' tcltest cases, draw the layout, then run
-`signoff run` on every configuration in `signoff/`:
+The Verilog-A model is compiled by OpenVAF into `build/model/odiode.osdi`,
+which every simulation of the sign-off loads:
+
+    make model
+
+The sign-off's model bench fits the model to runs of the extracted blocks at
+tt and compares it with the transistors in the rectify bench at three points.
+The model then sweeps amplitude and frequency and feeds a duty-cycled sensor
+node, with one transistor run at 50 Hz as a check (about 3 minutes, not part
+of CI, written to `build/sweep`):
+
+    make sweep
+
+The datasheet `doc/datasheet.rst` and its plots are made afresh from the
+three sign-off runs, 300 offset samples and the sweep, all on one commit
+(about a quarter of an hour on 8 cores):
+
+    make datasheet
+
+The tests run the reductions' tcltest cases, draw the layout, compile the
+model, then run `signoff run` on every configuration in `signoff/`:
 
     make test
 
@@ -138,10 +157,12 @@ fixed-seed mismatch samples of the comparator, with mean and sigma),
 ## 4 Tools
 
 The project needs ngspice 45, Magic 8.3 with the sky130A PDK (read from
-`$PDK_ROOT`), Tcl 8.6 with tcllib, GNU make and the `signoff` command, which is
-the project's sign-off and runs KLayout and netgen for DRC and LVS. Only a last
-line of SIGNOFF PASS is signed off. The layout picture needs the klayout Python
-module of `$PYTHON_EXE`.
+`$PDK_ROOT`), OpenVAF, Tcl 8.6 with tcllib, GNU make and the `signoff`
+command, which is the project's sign-off and runs KLayout and netgen for DRC
+and LVS. Only a last line of SIGNOFF PASS is signed off. The datasheet's plots
+need gnuplot, which `make datasheet` installs from Debian's `gnuplot-nox`
+where it is missing. The layout picture needs the klayout Python module of
+`$PYTHON_EXE`.
 
 ## 5 Files
 
@@ -149,8 +170,9 @@ module of `$PYTHON_EXE`.
 |--------|----------|
 | cells | one subcircuit a block, and the top `odiode` |
 | layout | one Magic Tcl script a block, the top level and their shared procedures |
-| benches | ngspice decks, one a bench |
+| benches | ngspice decks, one a bench, and the model and loss benches |
+| model | the Verilog-A model, its fits, fixtures and sweep |
 | measure | Tcl reductions of the bench waveforms |
 | tests | tcltest cases, their waveforms and the planted faults |
 | signoff | sign-off configurations, the locked limits and the pending list |
-| doc | design review, failure notes, the layout picture and its generator |
+| doc | datasheet and its generator, design review, failure notes, plots and their generators |
