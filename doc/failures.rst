@@ -198,3 +198,35 @@ the generator. While all four converter channels are off, nothing but a
 1 pS leak held the floating input. Each channel now keeps a 1 nS leak and
 each converter node 1 pF to vss, which moves the model's efficiency at the
 locked point by less than 0.01 points.
+
+15. Light-load reverse charge and re-firing under mismatch (open)
+=================================================================
+
+On the extracted blocks with 30 fixed-seed samples, 2 of 62 runs at ss_cold
+and a 1 MOhm load gave more than 5 % reverse charge (5.03 % at 2.0 V, 13.7 %
+at 2.75 V), and 4 of 124 runs at a 5 kOhm source turned the switch on three
+or four times a period (ss_cold and ff_hot, both amplitudes). The same runs
+on the schematic gave neither. A switch that opens with current still
+flowing lifts the anode by that current times the source resistance, so at
+5 kOhm a turn-off trip above about 3.5 mV fires the switch again, while a
+trip below zero lets charge flow back at light load. With a trip sigma of
+1.2 to 1.4 mV that window is less than four sigma wide. Three attempts were
+run as edited copies of the extracted comparator netlist, each at the six
+failing points and with the offset bench at ss_cold and ff_hot (30 samples
+each):
+
+- Every sink, hysteresis and level-load unit at twice its width. Both
+  guards held at all six points (worst reverse charge 2.78 %, at most two
+  turn-ons), but the turn-on trip at ff_hot rose to 124 to 147 mV and 3 of
+  30 offset samples there turned on above the offset bench's ramp.
+- The anode half of the input pair narrowed from 33 to 31.6 um, which moves
+  the turn-off trip up by about 1.5 mV. The 1 MOhm tail shrank to one run
+  (5.31 %), and the 5 kOhm source re-fired in 14 runs, with up to 11
+  turn-ons a period.
+- Both changes and two more hysteresis units. Reverse charge stayed under
+  1.1 %, and the 5 kOhm source re-fired in 2 runs at ff_hot (6 and 8
+  turn-ons), with the turn-on trip at ss_cold up to 131 mV.
+
+The first attempt is the lead for a redrawn comparator, with fewer
+hysteresis units to bring the ff_hot turn-on trip back under 150 mV. It is
+not drawn, so both guards stay open in the pending list.
