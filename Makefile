@@ -22,7 +22,7 @@ corner.ff_hot  = ff_hot
 signoff_corner = $(or $(corner.$(CORNER)),$(error unknown CORNER '$(CORNER)': use tt, ss or ff))
 temperature = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim coldstart offset quiescent bias restart model sweep datasheet plots gnuplot layout lvs pex picture test unit signoff clean
+.PHONY: sim coldstart offset quiescent bias restart model mismatch sweep datasheet plots gnuplot layout lvs pex picture test unit signoff clean
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -71,6 +71,50 @@ sweep: model layout
 	  "date: $$(date -u +%Y-%m-%d)" > build/sweep/run.txt
 	SPICE_USERINIT_DIR=$(CURDIR)/build/sweep/spice $(TCLSH) model/sweep.tcl \
 	  build/sweep/calibration/spec/model/tt_* build/sweep
+
+# ------------------------------------------------------------------------------
+# Mismatch guards
+# ------------------------------------------------------------------------------
+# The design review's guards against re-firing and light-load reverse charge:
+# 30 fixed-seed mismatch samples of the extracted blocks at every corner, at
+# 1, 2.05 and 5 kOhm sources at both locked points and at a 1 MOhm load at
+# both amplitudes, and the offset bench's trips at every corner. Each point
+# is tallied against two turn-ons a period and 5 % reverse charge into
+# build/mismatch/summary.txt; a sample that prints no figure fails the target.
+# About an hour on 8 cores; not part of CI.
+
+MISMATCH = build/mismatch
+GUARD    = $(SIGNOFF) sim $(CONFIG) rectify --samples 30 --seed 0
+points.source = amp=2.75,rload=20000 amp=2.0,rload=50000
+points.light  = amp=2.75,rload=1e6,periods=8 amp=2.0,rload=1e6,periods=8
+
+mismatch: model layout
+	rm -rf $(MISMATCH)
+	@mkdir -p $(MISMATCH)
+	printf '%s\n' 'command: make mismatch' "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty)" \
+	  "date: $$(date -u +%Y-%m-%d)" > $(MISMATCH)/summary.txt
+	@status=0; for corner in tt ss_cold ff_hot; do \
+	  tag=offset_$$corner; \
+	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30 --seed 0 --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
+	  echo "== $$tag" >> $(MISMATCH)/summary.txt; \
+	  $(TCLSH) measure/samples.tcl -max 150 turnon_mv $(MISMATCH)/$$tag/spec/offset/*_sample_*/post.log >> $(MISMATCH)/summary.txt || status=1; \
+	  $(TCLSH) measure/samples.tcl -max 0 offset_mv $(MISMATCH)/$$tag/spec/offset/*_sample_*/post.log >> $(MISMATCH)/summary.txt || status=1; \
+	  for rsrc in 1000 2050 5000; do for point in $(points.source); do \
+	    tag=$$corner.$$(echo $$point | tr , .).rsrc=$$rsrc; \
+	    $(GUARD) --corner $$corner $$(echo $$point | sed 's/^/--at /; s/,/ --at /g') --at rsrc=$$rsrc \
+	      --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
+	    echo "== $$tag" >> $(MISMATCH)/summary.txt; \
+	    $(TCLSH) measure/samples.tcl -max 2 pulses $(MISMATCH)/$$tag/spec/rectify/*_sample_*/post.log >> $(MISMATCH)/summary.txt || status=1; \
+	  done; done; \
+	  for point in $(points.light); do \
+	    tag=$$corner.$$(echo $$point | tr , .); \
+	    $(GUARD) --corner $$corner $$(echo $$point | sed 's/^/--at /; s/,/ --at /g') \
+	      --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
+	    echo "== $$tag" >> $(MISMATCH)/summary.txt; \
+	    $(TCLSH) measure/samples.tcl -max 5 reverse_pct $(MISMATCH)/$$tag/spec/rectify/*_sample_*/post.log >> $(MISMATCH)/summary.txt || status=1; \
+	    $(TCLSH) measure/samples.tcl -max 2 pulses $(MISMATCH)/$$tag/spec/rectify/*_sample_*/post.log >> $(MISMATCH)/summary.txt || status=1; \
+	  done; \
+	done; cat $(MISMATCH)/summary.txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -22,8 +22,11 @@ xmpa   sense   common  anode  anode  sky130_fd_pr__pfet_g5v0d10v5  w=33  l=8  nf
 xmpo   common  common  out    out    sky130_fd_pr__pfet_g5v0d10v5  w=36  l=8  nf=4
 + ad=10.8  as=16.2  pd=38.4  ps=57.6
 
-* Sinks of four strings, each two bias units in series, give 64 um2 a side at
-* two units of current, so the sinks add about 1 mV of offset sigma.
+* Sinks of eight strings a side, each two bias units in series, give 128 um2
+* a side at four units of current. Twice the strings of the first drawing:
+* the faster pair holds one turn-off a half wave at a 5 kOhm source and the
+* reverse charge at 1 MOhm under mismatch (failure note 15), and the sinks
+* add about 0.7 mV of offset sigma.
 
 * anode-side sink
 xmna1a  sense    vbn  sense1   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
@@ -41,6 +44,22 @@ xmna3b  sense3   vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 xmna4a  sense    vbn  sense4   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 xmna4b  sense4   vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmna5a  sense    vbn  sense5   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmna5b  sense5   vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmna6a  sense    vbn  sense6   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmna6b  sense6   vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmna7a  sense    vbn  sense7   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmna7b  sense7   vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmna8a  sense    vbn  sense8   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmna8b  sense8   vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 
 * out-side sink
@@ -60,14 +79,32 @@ xmno4a  common   vbn  common4  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 xmno4b  common4  vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmno5a  common   vbn  common5  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmno5b  common5  vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmno6a  common   vbn  common6  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmno6b  common6  vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmno7a  common   vbn  common7  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmno7b  common7  vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmno8a  common   vbn  common8  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmno8b  common8  vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
 
 * ------------------------------------------------------------------------------
 * Hysteresis
 * ------------------------------------------------------------------------------
-* While cmp is high (switch off) seven more units load the anode side, so the
-* anode must rise until that side carries 4.5 times the out-side current.
+* While cmp is high (switch off) twelve more units load the anode side, so the
+* anode must rise until that side carries four times the out-side current.
 * Switching a current here, ahead of the common-gate gain, gives a turn-on trip
-* of 80 to 120 mV and leaves the turn-off trip alone.
+* of @TRIP@ mV and leaves the turn-off trip alone. With the sinks doubled,
+* seven units a sink pair's worth (fourteen) put the ff_hot turn-on trip past
+* the offset bench's ramp in some samples.
 
 xmhs  sense  cmp  extra  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
@@ -86,6 +123,22 @@ xmh6  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 xmh7  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmh8  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmh9  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmh10 extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmh11 extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmh12 extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+
+* the two end fingers of the lower hysteresis row, drain and source on vss
+xmd1  vss    vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmd2  vss    vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
 
 * ------------------------------------------------------------------------------
 * Gain stage
@@ -93,10 +146,13 @@ xmh7  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 * PMOS from out, so it trips with sense near common
 xmg   level  sense  out  out  sky130_fd_pr__pfet_g5v0d10v5  w=2  l=1
 + ad=1.2  as=1.2  pd=5.2  ps=5.2
-xml   level  vbn    vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
+* two units, so level falls as fast against the doubled pair currents
+xml1  level  vbn    vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xml2  level  vbn    vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 
-* The one-unit load pulls level down slowly, and the anode drops by 80 mV
+* The unit load pulls level down slowly, and the anode drops by 80 mV
 * as the switch closes. xmlf latches level low once rise moves, so that drop
 * cannot flip a half-made decision back into a second turn-on.
 xmlf  level  rise   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4

@@ -34,8 +34,10 @@ proc device {type parameters x y} {
 # The input pair is a row of four n-well islands A B B A. Each island holds
 # one two-finger half of xmpa (A, well on anode) or xmpo (B, well on out), so
 # every finger sees the same neighbours. The sink strings are placed S C C S
-# over C S S C (S on sense, C on common) and the hysteresis row lies below
-# them. The gain stage and the inverters stand in a column at the right.
+# over C S S C (S on sense, C on common), the two hysteresis rows lie below
+# them and two more sink rows S C C S over C S S C below those, so every row
+# holds as much of sense as of common about its own middle. The gain stage
+# and the inverters stand in a column at the right.
 
 set pair_x     {-31.305 -10.435 10.435 31.305}
 set pair_y     13.3
@@ -43,7 +45,7 @@ set pair_y     13.3
 set narrow_y   [expr {$pair_y - 0.375}]
 set finger     8.29
 
-set rows_y     {5.24 2.62 0.0}
+set rows_y     {5.24 2.62 0.0 -2.62 -5.24 -7.86}
 set unit_first -33.16
 
 set column_x   46.1
@@ -63,11 +65,12 @@ set anode_bar  {20.1 20.7}
 set sense_link  {34.4 34.77}
 set common_link {35.1 35.47}
 set vbn_line    {-34.8 -34.43}
+set extra_link  {36.0 36.37}
 set lines       {level 49.85 cmp 50.4 rise 50.95 sense 51.5}
 set line_width  0.37
 
 set ring_x     {-41.9 52.6}
-set ring_y     {-2.5 21.3}
+set ring_y     {-10.36 21.3}
 set ring_half  0.5
 
 proc line_x {net} {
@@ -215,15 +218,24 @@ rect m2 [expr {[lindex $pair_x 1] - 5.9}] $out_bottom [expr {$column_x + 2.0}] $
 # In the sink rows the common track runs under the diffusion, over the gap to
 # the ring, which keeps it away from the sense track.
 
+# Two level-load units sit in the middle of the upper hysteresis row. The
+# lower hysteresis row joins extra through a link left of the column; its
+# vss-to-vss fingers are dummies.
 set row_nets {
     {sense  - vss - common - vss - sense}
     {common - vss - sense  - vss - common}
-    {extra  vss extra vss extra vss extra vss level}
+    {extra  vss extra vss level vss extra vss extra}
+    {vss    vss extra vss extra vss extra vss vss}
+    {sense  - vss - common - vss - sense}
+    {common - vss - sense  - vss - common}
 }
 set row_tracks {
     {sense middle sense_link common under common_link}
     {sense middle sense_link common under common_link}
     {extra high xmhs       level  low level}
+    {extra high extra_link}
+    {sense middle sense_link common under common_link}
+    {sense middle sense_link common under common_link}
 }
 
 proc track_y {name y} {
@@ -235,6 +247,7 @@ proc track_end {target} {
     switch -- $target {
         sense_link  {return [lindex $::sense_link 1]}
         common_link {return [lindex $::common_link 1]}
+        extra_link  {return [lindex $::extra_link 1]}
         xmhs        {return [expr {$::column_x - 0.395 + 0.2}]}
         default     {return [lindex [line_x $target] 1]}
     }
@@ -244,6 +257,7 @@ proc link_x {target} {
     switch -- $target {
         sense_link  {set band $::sense_link}
         common_link {set band $::common_link}
+        extra_link  {set band $::extra_link}
         xmhs        {return [expr {$::column_x - 0.395}]}
         default     {set band [line_x $target]}
     }
@@ -280,14 +294,21 @@ foreach y $rows_y nets $row_nets tracks $row_tracks {
     }
 }
 
-# vbn line and the links up to the pair
+# vbn line, the links up to the pair and the extra link between the
+# hysteresis rows
+set lowest [lindex $rows_y end]
 lassign $vbn_line vbn_left vbn_right
-rect m1 $vbn_left -1.83 $vbn_right [expr {[lindex $rows_y 0] + 0.735}]
-rect m1 {*}[lrange $sense_link 0 0] [expr {[lindex $rows_y 1] - 0.34}] \
+rect m1 $vbn_left [expr {$lowest - 1.83}] $vbn_right [expr {[lindex $rows_y 0] + 0.735}]
+rect m1 {*}[lrange $sense_link 0 0] [expr {$lowest - 0.34}] \
         {*}[lrange $sense_link 1 1] $sense_top
-rect m1 {*}[lrange $common_link 0 0] [expr {[lindex $rows_y 1] - 1.185}] \
+rect m1 {*}[lrange $common_link 0 0] [expr {$lowest - 1.185}] \
         {*}[lrange $common_link 1 1] $common_top
 via [link_x sense_link] [expr {($sense_bottom + $sense_top) / 2.0}]
+
+set upper_extra [track_y high [lindex $rows_y 2]]
+set lower_extra [track_y high [lindex $rows_y 3]]
+rect m1 [lindex $extra_link 0] [lindex $lower_extra 0] [lindex $extra_link 1] [lindex $upper_extra 1]
+via [link_x extra_link] [expr {([lindex $upper_extra 0] + [lindex $upper_extra 1]) / 2.0}]
 
 # ------------------------------------------------------------------------------
 # Column wiring
@@ -357,20 +378,21 @@ via [link_x sense] [expr {($sense_bottom + $sense_top) / 2.0}]
 # Substrate ties
 # ------------------------------------------------------------------------------
 
-foreach x [list -30.0 0.0 30.0 $column_x] {
-    rect li [expr {$x - 0.5}] $ring_bottom [expr {$x + 0.5}] -1.31
+foreach x {-30.0 0.0 30.0} {
+    rect li [expr {$x - 0.5}] $ring_bottom [expr {$x + 0.5}] [expr {$lowest - 1.31}]
 }
+rect li [expr {$column_x - 0.5}] $ring_bottom [expr {$column_x + 0.5}] -1.31
 
 # ------------------------------------------------------------------------------
 # Ports
 # ------------------------------------------------------------------------------
 
 via [link_x cmp] -1.65
-via [expr {($vbn_left + $vbn_right) / 2.0}] -1.65
+via [expr {($vbn_left + $vbn_right) / 2.0}] [expr {$lowest - 1.65}]
 set cmp_x [link_x cmp]
 set vbn_x [expr {($vbn_left + $vbn_right) / 2.0}]
 rect m2 [expr {$cmp_x - 0.5}] $edge_bottom [expr {$cmp_x + 0.5}] -1.5
-rect m2 [expr {$vbn_x - 0.5}] $edge_bottom [expr {$vbn_x + 0.5}] -1.5
+rect m2 [expr {$vbn_x - 0.5}] $edge_bottom [expr {$vbn_x + 0.5}] [expr {$lowest - 1.5}]
 rect m2 -1.0 $anode_bottom 1.0 $edge_top
 rect m2 [expr {$column_x - 2.0}] $out_bottom $column_x $edge_top
 

@@ -51,7 +51,45 @@ proc samples::summary {name paths} {
                 low [expr {$mean - 3 * $sigma}] high [expr {$mean + 3 * $sigma}]]
 }
 
+# Returns a dict of count, worst (the highest value), over (how many runs
+# exceed the limit) and unread (the logs that print no number under the
+# name). A run the bench refused prints no figure, so it is counted apart
+# and never as a pass.
+proc samples::tally {name limit paths} {
+    set values {}
+    set unread {}
+    foreach path $paths {
+        if {[catch {value $path $name} value]} {
+            lappend unread $path
+            continue
+        }
+        lappend values $value
+    }
+    set worst [expr {[llength $values] ? [tcl::mathfunc::max {*}$values] : ""}]
+    set over 0
+    foreach value $values {
+        if {$value > $limit} {
+            incr over
+        }
+    }
+    return [dict create count [llength $values] worst $worst over $over unread $unread]
+}
+
 if {[info script] eq $::argv0} {
+    if {[lindex $argv 0] eq "-max"} {
+        if {[llength $argv] < 4} {
+            puts "Error: usage: tclsh samples.tcl -max LIMIT NAME LOG..."
+            exit 1
+        }
+        lassign $argv -> limit name
+        set result [samples::tally $name $limit [lrange $argv 3 end]]
+        puts "$name: [dict get $result count] runs, worst [dict get $result worst],\
+              [dict get $result over] over $limit"
+        foreach path [dict get $result unread] {
+            puts "Error: $path prints no $name"
+        }
+        exit [expr {[llength [dict get $result unread]] > 0}]
+    }
     if {[llength $argv] < 1} {
         puts "Error: usage: tclsh samples.tcl NAME LOG..."
         exit 1

@@ -47,4 +47,25 @@ test samples-3.1 {the script prints figures} -body {
     exec tclsh [file join $root measure samples.tcl] offset_mv {*}$runs
 } -match glob -result "count = 4\nmean = -5\nsigma = 2.58199*"
 
+test samples-4.1 {tally counts the runs over the limit and the worst} -body {
+    set result [samples::tally offset_mv -5 $runs]
+    list [dict get $result count] [dict get $result worst] [dict get $result over] \
+        [llength [dict get $result unread]]
+} -result {4 -2 2 0}
+
+test samples-4.2 {a run with no number is unread, never counted as a pass} -body {
+    set result [samples::tally offset_mv -5 [list {*}$runs [file join $cases samples_garbled.log]]]
+    list [dict get $result count] [dict get $result over] [dict get $result unread]
+} -result [list 4 2 [list [file join $cases samples_garbled.log]]]
+
+test samples-4.3 {the script fails on an unread run} -body {
+    catch {exec tclsh [file join $root measure samples.tcl] -max -5 offset_mv \
+        {*}$runs [file join $cases nothing.log]} output
+    set output
+} -match glob -result "offset_mv: 4 runs, worst -2, 2 over -5\nError: *nothing.log prints no offset_mv*"
+
+test samples-4.4 {the script prints the tally} -body {
+    exec tclsh [file join $root measure samples.tcl] -max -5 offset_mv {*}$runs
+} -result "offset_mv: 4 runs, worst -2, 2 over -5"
+
 cleanupTests
