@@ -25,8 +25,8 @@ xmpo   common  common  out    out    sky130_fd_pr__pfet_g5v0d10v5  w=36  l=8  nf
 * Sinks of eight strings a side, each two bias units in series, give 128 um2
 * a side at four units of current. Twice the strings of the first drawing:
 * the faster pair holds one turn-off a half wave at a 5 kOhm source and the
-* reverse charge at 1 MOhm under mismatch (failure note 15), and the sinks
-* add about 0.7 mV of offset sigma.
+* reverse charge at 1 MOhm under mismatch (failure note 15), and twice the
+* gate area halves the sinks' share of the offset variance.
 
 * anode-side sink
 xmna1a  sense    vbn  sense1   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
@@ -102,9 +102,9 @@ xmno8b  common8  vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 * While cmp is high (switch off) twelve more units load the anode side, so the
 * anode must rise until that side carries four times the out-side current.
 * Switching a current here, ahead of the common-gate gain, gives a turn-on trip
-* of @TRIP@ mV and leaves the turn-off trip alone. With the sinks doubled,
-* seven units a sink pair's worth (fourteen) put the ff_hot turn-on trip past
-* the offset bench's ramp in some samples.
+* of 85 to 126 mV (ss_cold to ff_hot) and leaves the turn-off trip alone. With the sinks doubled,
+* fourteen units put the ff_hot turn-on trip past the offset bench's 150 mV
+* ramp in some samples, and ten let a 5 kOhm source fire the switch again.
 
 xmhs  sense  cmp  extra  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2

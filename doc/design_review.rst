@@ -76,7 +76,8 @@ table.
      - Input pairs of 8 um2 give a sigma of 6 to 7.5 mV and fail the offset
        row for some seed sets.
      - major
-     - PMOS pair of 264 and 288 um2 at L = 8 um, sinks of 64 um2 a side.
+     - PMOS pair of 264 and 288 um2 at L = 8 um, sinks of 128 um2 a side
+       (64 um2 until failure note 15).
      - ``make offset`` (300 samples at tt): a turn-off trip of +1.09 mV mean
        and 1.38 mV sigma (-3.05 to +5.24 mV at 3 sigma), on the extracted
        comparator, against a hand value of 2.5 mV at most. The 30-sample row gives
@@ -91,12 +92,14 @@ table.
      - tcltest case drifting 1 mV a period returns its known efficiency from
        the efficiency procedure, and the script prints no figure. Moving the
        search's start by +-20 mV (``--at search_shift=0.02`` and ``-0.02`` at
-       tt, 2.75 V, 20 kOhm) leaves the efficiency at 96.209 % and out at
-       2.2265 V. Moving the measured run's preset by +-20 mV (``--at
-       shift=...``) makes the bench print no figure (drift of 1.13 and
-       1.14 mV). The efficiency procedure on those waveforms gives 96.32 and
-       96.09 %, 0.12 points from the settled figure, while out is 15.5 mV
-       off, which is why the drift gate stands.
+       tt, 2.75 V, 20 kOhm, commit 4900efa) gives 95.960 and 95.957 % and out
+       at 2.2256 V both times. Moving the measured run's preset by +-20 mV
+       (``--at shift=...``, same commit) makes the bench print no figure
+       (drift of 1.13 and 1.14 mV). On commit e548eb2, with the earlier
+       comparator, the efficiency procedure on those waveforms gave 96.32
+       and 96.09 %, 0.12 points from the settled figure, while out was
+       15.5 mV off, which is why the drift gate stands; that reading was not
+       repeated on the present comparator.
    * - DR6
      - Between the driver's threshold and the comparator's floor nothing holds
        the gate low, so the start may rest on the body diode, which in silicon
@@ -121,11 +124,11 @@ table.
      - minor
      - Ramps at 30 V/s, each starting beyond both trips.
      - ``signoff sim signoff/odiode.toml offset --samples 0 --at rate=120``
-       against the default 30 V/s: the turn-off trip
-       moves by 0.44 mV at tt (1.03 to 0.59 mV), 0.39 mV at ss_cold and
-       0.49 mV at ff_hot, so the turn-off delay is 4.4 to 5.5 us. The
-       larger input pair made the comparator slower than the plan's 3 us,
-       which at 30 V/s moves the trip by under 0.2 mV.
+       against the default 30 V/s (commit 4900efa): the turn-off trip
+       moves by 0.34 mV at tt (1.84 to 1.50 mV), 0.25 mV at ss_cold and
+       0.39 mV at ff_hot, so the turn-off delay is 2.8 to 4.3 us. The
+       larger input pair keeps the comparator slower than the plan's 3 us
+       at tt and ff_hot, which at 30 V/s moves the trip by under 0.15 mV.
    * - DR8
      - Pulse current, conduction loss and the split of the comparator current
        were misquoted in the budget.
@@ -140,12 +143,15 @@ table.
        the common-gate gain as a few mV, and the switch turns on several
        times at each turn-on.
      - critical
-     - Seven bias units switched onto the anode-side drain while the switch
-       is off, so the turn-on trip rises to 80 to 120 mV.
-     - Offset bench trips at 30 V/s: turn-on 99.9, 83.3 and 119.6 mV, turn-off
-       +1.03, +0.92 and +1.79 mV at tt, ss_cold and ff_hot. Rectify counts two turn-ons a period at
-       every corner and both amplitudes (``signoff run
-       signoff/odiode.toml``).
+     - Bias units switched onto the anode-side drain while the switch is
+       off, so the turn-on trip rises to 85 to 126 mV: twelve units against
+       sinks of eight strings a side (seven against four in the first
+       drawing, failure note 15).
+     - Offset bench trips at 30 V/s (``signoff sim signoff/odiode.toml
+       offset --samples 0``, commit 4900efa): turn-on 103.6, 84.7 and
+       125.7 mV, turn-off +1.84, +1.32 and +2.82 mV at tt, ss_cold and
+       ff_hot. Rectify counts two turn-ons a period at every corner and both
+       amplitudes (``signoff run signoff/odiode.toml``).
    * - SR1
      - After a pause the load drains out to 0.6 V with the switch off and the
        gate left at 0.6 V. When the vibration returns the body junction
