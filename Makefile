@@ -22,7 +22,7 @@ corner.ff_hot  = ff_hot
 signoff_corner = $(or $(corner.$(CORNER)),$(error unknown CORNER '$(CORNER)': use tt, ss or ff))
 temperature = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim coldstart offset quiescent bias restart model mismatch sweep datasheet plots gnuplot layout lvs pex picture test unit signoff clean
+.PHONY: sim coldstart offset quiescent bias restart model mismatch crossings sweep datasheet plots gnuplot layout lvs pex picture test unit signoff clean
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -115,6 +115,36 @@ mismatch: model layout
 	    $(TCLSH) measure/samples.tcl -max 2 pulses $(MISMATCH)/$$tag/spec/rectify/*_sample_*/post.log >> $(MISMATCH)/summary.txt || status=1; \
 	  done; \
 	done; cat $(MISMATCH)/summary.txt; exit $$status
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+# The design review's runs at the crossings that the specification's ranges
+# allow beyond the locked corners (benches/crossings.toml): the offset,
+# cold start and quiescent benches and both locked rectify points, one corner
+# at a time, into build/crossings/summary.txt. A run that fails fails the
+# target. About a quarter of an hour; not part of CI.
+
+CROSSINGS = build/crossings
+crossing.corners = ss_hot ff_cold_low ss_high ff_rc_high ss_rc_low
+
+crossings: model layout
+	rm -rf $(CROSSINGS)
+	@mkdir -p $(CROSSINGS)
+	printf '%s\n' 'command: make crossings' "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty)" \
+	  "date: $$(date -u +%Y-%m-%d)" > $(CROSSINGS)/summary.txt
+	@status=0; for corner in $(crossing.corners); do \
+	  for run in offset coldstart quiescent rectify:amp=2.75,rload=20000 rectify:amp=2.0,rload=50000; do \
+	    bench=$${run%%:*}; points=$$(echo $$run | sed -n 's/^[^:]*://p'); \
+	    tag=$$corner.$$(echo $$run | tr ':,' '..'); \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+	      $$(echo $$points | sed 's/^./--at &/; s/,/ --at /g') --out $(CROSSINGS)/$$tag \
+	      > $(CROSSINGS)/$$tag.log 2>&1 || status=1; \
+	    echo "== $$tag" >> $(CROSSINGS)/summary.txt; \
+	    grep "^$$bench $$corner.*: " $(CROSSINGS)/$$tag.log >> $(CROSSINGS)/summary.txt \
+	      || { echo "no figures" >> $(CROSSINGS)/summary.txt; status=1; }; \
+	  done; \
+	done; cat $(CROSSINGS)/summary.txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # Layout
