@@ -22,7 +22,7 @@ corner.ff_hot  = ff_hot
 signoff_corner = $(or $(corner.$(CORNER)),$(error unknown CORNER '$(CORNER)': use tt, ss or ff))
 temperature = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim coldstart offset quiescent bias restart model mismatch crossings sweep datasheet plots gnuplot layout lvs pex picture test unit signoff clean
+.PHONY: sim coldstart offset quiescent bias restart model mismatch mismatch-tally crossings sweep datasheet plots gnuplot layout lvs pex picture test unit signoff clean
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -78,41 +78,70 @@ sweep: model layout
 # The design review's guards against re-firing and light-load reverse charge:
 # 30 fixed-seed mismatch samples of the extracted blocks at every corner, at
 # 1, 2.05 and 5 kOhm sources at both locked points and at a 1 MOhm load at
-# both amplitudes, and the offset bench's trips at every corner. Each point
-# is tallied against two turn-ons a period and 5 % reverse charge into
-# build/mismatch/summary.txt; a sample that prints no figure fails the target.
-# About an hour on 8 cores; not part of CI.
+# both amplitudes, and the offset bench's trips at every corner. `make
+# mismatch` runs them into build/mismatch (about an hour on 8 cores; not part
+# of CI) and then `make mismatch-tally`, which reads their logs again into
+# build/mismatch/summary.txt: the turn-on trip against the offset ramp's
+# 150 mV, two turn-ons a period, 5 % reverse charge at 1 MOhm and the
+# efficiency rows' 75 %, with the turn-off trips under zero and the reverse
+# charge at the sources for information. A guard exceeded, or a sample that
+# prints no figure, fails the target.
 
 MISMATCH = build/mismatch
 GUARD    = $(SIGNOFF) sim $(CONFIG) rectify --samples 30 --seed 0
 points.source = amp=2.75,rload=20000 amp=2.0,rload=50000
 points.light  = amp=2.75,rload=1e6,periods=8 amp=2.0,rload=1e6,periods=8
+mismatch.corners = tt ss_cold ff_hot
 
 mismatch: model layout
 	rm -rf $(MISMATCH)
 	@mkdir -p $(MISMATCH)
 	printf '%s\n' 'command: make mismatch' "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty)" \
-	  "date: $$(date -u +%Y-%m-%d)" > $(MISMATCH)/summary.txt
-	@status=0; for corner in tt ss_cold ff_hot; do \
-	  tag=offset_$$corner; \
-	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30 --seed 0 --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
-	  echo "== $$tag" >> $(MISMATCH)/summary.txt; \
-	  $(TCLSH) measure/samples.tcl -max 150 turnon_mv $(MISMATCH)/$$tag/spec/offset/*_sample_*/post.log >> $(MISMATCH)/summary.txt || status=1; \
-	  $(TCLSH) measure/samples.tcl -max 0 offset_mv $(MISMATCH)/$$tag/spec/offset/*_sample_*/post.log >> $(MISMATCH)/summary.txt || status=1; \
+	  "date: $$(date -u +%Y-%m-%d)" > $(MISMATCH)/run.txt
+	for corner in $(mismatch.corners); do \
+	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30 --seed 0 \
+	    --out $(MISMATCH)/offset_$$corner > $(MISMATCH)/offset_$$corner.log 2>&1; \
 	  for rsrc in 1000 2050 5000; do for point in $(points.source); do \
 	    tag=$$corner.$$(echo $$point | tr , .).rsrc=$$rsrc; \
 	    $(GUARD) --corner $$corner $$(echo $$point | sed 's/^/--at /; s/,/ --at /g') --at rsrc=$$rsrc \
 	      --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
-	    echo "== $$tag" >> $(MISMATCH)/summary.txt; \
-	    $(TCLSH) measure/samples.tcl -max 2 pulses $(MISMATCH)/$$tag/spec/rectify/*_sample_*/post.log >> $(MISMATCH)/summary.txt || status=1; \
 	  done; done; \
 	  for point in $(points.light); do \
 	    tag=$$corner.$$(echo $$point | tr , .); \
 	    $(GUARD) --corner $$corner $$(echo $$point | sed 's/^/--at /; s/,/ --at /g') \
 	      --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
+	  done; \
+	done
+	$(MAKE) mismatch-tally
+
+# tally LIMIT-OPTION NAME FOLDER: one line of samples.tcl into the summary;
+# guard fails the target when a run is beyond the limit, tally only when a
+# run prints no figure
+tally = out=$$($(TCLSH) measure/samples.tcl $(1) $(2) $(3)/*_sample_*/post.log) || status=1; \
+	echo "$$out" >> $(MISMATCH)/summary.txt
+guard = $(tally); case "$$out" in *" 0 over "*|*" 0 under "*) ;; *) status=1 ;; esac
+
+mismatch-tally:
+	test -f $(MISMATCH)/run.txt
+	{ echo 'command: make mismatch-tally'; echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty)"; \
+	  echo "date: $$(date -u +%Y-%m-%d)"; echo 'runs:'; sed 's/^/  /' $(MISMATCH)/run.txt; } > $(MISMATCH)/summary.txt
+	@status=0; for corner in $(mismatch.corners); do \
+	  dir=$(MISMATCH)/offset_$$corner/spec/offset; echo "== offset_$$corner" >> $(MISMATCH)/summary.txt; \
+	  $(call guard,-max 150,turnon_mv,$$dir); \
+	  $(call tally,-min 0,offset_mv,$$dir); \
+	  for rsrc in 1000 2050 5000; do for point in $(points.source); do \
+	    tag=$$corner.$$(echo $$point | tr , .).rsrc=$$rsrc; dir=$(MISMATCH)/$$tag/spec/rectify; \
 	    echo "== $$tag" >> $(MISMATCH)/summary.txt; \
-	    $(TCLSH) measure/samples.tcl -max 5 reverse_pct $(MISMATCH)/$$tag/spec/rectify/*_sample_*/post.log >> $(MISMATCH)/summary.txt || status=1; \
-	    $(TCLSH) measure/samples.tcl -max 2 pulses $(MISMATCH)/$$tag/spec/rectify/*_sample_*/post.log >> $(MISMATCH)/summary.txt || status=1; \
+	    $(call guard,-max 2,pulses,$$dir); \
+	    $(call guard,-min 75,efficiency_pct,$$dir); \
+	    $(call tally,-max 5,reverse_pct,$$dir); \
+	  done; done; \
+	  for point in $(points.light); do \
+	    tag=$$corner.$$(echo $$point | tr , .); dir=$(MISMATCH)/$$tag/spec/rectify; \
+	    echo "== $$tag" >> $(MISMATCH)/summary.txt; \
+	    $(call guard,-max 5,reverse_pct,$$dir); \
+	    $(call guard,-max 2,pulses,$$dir); \
+	    $(call tally,-max 5,reverse_on_pct,$$dir); \
 	  done; \
 	done; cat $(MISMATCH)/summary.txt; exit $$status
 

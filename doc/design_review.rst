@@ -8,9 +8,11 @@ again. Each finding below keeps its failing case, its severity, the fix in the
 design, the test or run that covers it and the result. Unless a figure says
 otherwise it comes from the drawn leaf blocks, extracted by Magic with
 capacitance only and wired by the schematic top level
-(``signoff/odiode.toml``), and it names the command that made it. The runs
-were made on commit e548eb2, whose circuits and layouts are those of the
-release described in the README.
+(``signoff/odiode.toml``), and it names the command and commit that made it.
+The comparator was redrawn on commit 4900efa (failure note 15); the entries
+that depend on it were rerun on that commit or on later commits with the same
+circuits, and each names its commit. Figures of commit e548eb2 come from the
+earlier comparator and are kept only where the entry says why.
 
 1. Findings on the plan
 =======================
@@ -224,13 +226,17 @@ table.
 
 Each block's shortest bench, and the whole rectifier, ran once outside CI at
 the crossings that the specification's ranges allow, with a scratch
-configuration of the drawn blocks (kind analog, the five leaf layouts and the
-crossing corners) (``signoff sim CONFIG BENCH --corner C
---samples 0``). Its corners are slow at 85 C and 1.6 V (ss_hot), fast at
+configuration of the drawn blocks (the five leaf layouts and the crossing
+corners, ``benches/crossings.toml``). Its corners are slow at 85 C and 1.6 V (ss_hot), fast at
 -20 C and 1.6 V (ff_cold_low), slow at -20 C and 3.3 V (ss_high), and
 passives against transistors: fast at 85 C and 3.3 V with high resistors and
 capacitors (ff_rc_high) and slow at -20 C and 1.6 V with low ones
-(ss_rc_low). The following table gives the figures.
+(ss_rc_low). The offset, cold start, quiescent and rectify rows come from
+``make crossings`` on commit ecdc181, whose circuits are those of 4900efa. The
+first four rows, of the bias, converter, switch and driver benches (``signoff
+sim CONFIG BENCH --corner C --samples 0``), come from commit e548eb2 and were
+not rerun: those four blocks have not changed since, but the comparator, which
+loads none of those benches, has. The following table gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -266,41 +272,41 @@ capacitors (ff_rc_high) and slow at -20 C and 1.6 V with low ones
      - 0.293
      - 0.122
    * - Turn-on trip (mV)
-     - 114.4
-     - 83.8
-     - 89.2
-     - 113.1
-     - 88.0
+     - 117.9
+     - 85.4
+     - 93.4
+     - 115.6
+     - 91.8
    * - Turn-off trip (mV)
-     - 3.40
-     - 1.54
-     - -0.40
-     - 1.36
-     - 0.94
+     - 4.03
+     - 2.05
+     - 0.44
+     - 2.16
+     - 1.29
    * - Cold start (ms)
-     - 1.347
-     - 1.345
-     - 1.424
+     - 1.346
+     - 1.344
+     - 1.422
      - 1.288
-     - 1.425
+     - 1.422
    * - Idle current (uA)
-     - 0.495
-     - 0.294
-     - 0.414
-     - 0.476
-     - 0.402
+     - 0.778
+     - 0.465
+     - 0.660
+     - 0.737
+     - 0.635
    * - Idle current from the on state (uA)
-     - 0.495
-     - 0.294
-     - 0.414
-     - 0.476
-     - 0.402
+     - 0.778
+     - 0.465
+     - 0.660
+     - 0.737
+     - 0.635
    * - Efficiency, 2.75 V, 20 kOhm (%)
-     - 95.41
-     - 96.84
-     - 96.45
-     - 95.98
-     - 96.36
+     - 95.09
+     - 96.65
+     - 96.23
+     - 95.74
+     - 96.09
    * - Turn-ons, 2.75 V, 20 kOhm
      - 2
      - 2
@@ -308,17 +314,17 @@ capacitors (ff_rc_high) and slow at -20 C and 1.6 V with low ones
      - 2
      - 2
    * - Efficiency, 2.0 V, 50 kOhm (%)
-     - 95.31
-     - 96.88
-     - 96.37
-     - 96.05
-     - 96.13
+     - 94.36
+     - 96.30
+     - 95.75
+     - 95.34
+     - 95.35
    * - Settled out, 2.0 V, 50 kOhm (V)
-     - 1.753
-     - 1.771
-     - 1.765
-     - 1.760
+     - 1.751
+     - 1.770
      - 1.764
+     - 1.759
+     - 1.762
    * - Turn-ons, 2.0 V, 50 kOhm
      - 2
      - 2
@@ -327,9 +333,13 @@ capacitors (ff_rc_high) and slow at -20 C and 1.6 V with low ones
      - 2
 
 Every block works at every crossing, and every row holds there. The
-turn-off trip is highest slow and hot (+3.40 mV) and lowest slow at 3.3 V
-and -20 C (-0.40 mV), where the switch still lets go at idle, because the
-idle current from the on state equals the one after a buffer ramp.
+turn-off trip is highest slow and hot (+4.03 mV) and lowest slow at 3.3 V
+and -20 C (+0.44 mV); the switch lets go at idle at every crossing, because
+the idle current from the on state equals the one after a buffer ramp. At
+ss_hot, where the trip is highest, a 5 kOhm source (``signoff sim
+benches/crossings.toml rectify --corner ss_hot --samples 0 --at rsrc=5000``
+at both locked points) gives two turn-ons a period, 94.63 % at 2.75 V and
+94.34 % at 2.0 V.
 
 The rectify bench ran with 30 fixed-seed mismatch samples (``signoff sim
 signoff/odiode.toml rectify --samples 30 --at amp=A --at rload=R --at
@@ -535,7 +545,8 @@ point.
 ==============
 
 The reviewers did not check the coil's inductive kick at turn-off, the delay
-at ss, -20 C in detail or the model's error. The model is not written yet.
-The inductive kick was not simulated. Wire resistance is not extracted, so
+at ss, -20 C in detail or the model's error. The model's error is now the
+row model_agreement and its companions of the sign-off, and the delay at
+ss_cold is the DR7 figure; the inductive kick was not simulated. Wire resistance is not extracted, so
 the drawn converter, switch and their straps are simulated with their
 capacitance only.

@@ -51,11 +51,15 @@ proc samples::summary {name paths} {
                 low [expr {$mean - 3 * $sigma}] high [expr {$mean + 3 * $sigma}]]
 }
 
-# Returns a dict of count, worst (the highest value), over (how many runs
-# exceed the limit) and unread (the logs that print no number under the
-# name). A run the bench refused prints no figure, so it is counted apart
-# and never as a pass.
-proc samples::tally {name limit paths} {
+# Returns a dict of count, worst and best, over (how many runs are beyond
+# the limit) and unread (the logs that print no number under the name).
+# With sense max the limit is an upper one and the worst value the highest;
+# with sense min it is a lower one and the worst value the lowest. A run the
+# bench refused prints no figure, so it is counted apart and never as a pass.
+proc samples::tally {name limit paths {sense max}} {
+    if {$sense ni {max min}} {
+        error "sense $sense is neither max nor min"
+    }
     set values {}
     set unread {}
     foreach path $paths {
@@ -65,26 +69,30 @@ proc samples::tally {name limit paths} {
         }
         lappend values $value
     }
-    set worst [expr {[llength $values] ? [tcl::mathfunc::max {*}$values] : ""}]
+    set other [expr {$sense eq "max" ? "min" : "max"}]
+    set worst [expr {[llength $values] ? [tcl::mathfunc::$sense {*}$values] : ""}]
+    set best [expr {[llength $values] ? [tcl::mathfunc::$other {*}$values] : ""}]
     set over 0
     foreach value $values {
-        if {$value > $limit} {
+        if {($sense eq "max" && $value > $limit) || ($sense eq "min" && $value < $limit)} {
             incr over
         }
     }
-    return [dict create count [llength $values] worst $worst over $over unread $unread]
+    return [dict create count [llength $values] worst $worst best $best over $over unread $unread]
 }
 
 if {[info script] eq $::argv0} {
-    if {[lindex $argv 0] eq "-max"} {
+    if {[lindex $argv 0] in {-max -min}} {
         if {[llength $argv] < 4} {
-            puts "Error: usage: tclsh samples.tcl -max LIMIT NAME LOG..."
+            puts "Error: usage: tclsh samples.tcl -max|-min LIMIT NAME LOG..."
             exit 1
         }
-        lassign $argv -> limit name
-        set result [samples::tally $name $limit [lrange $argv 3 end]]
+        lassign $argv option limit name
+        set sense [string range $option 1 end]
+        set result [samples::tally $name $limit [lrange $argv 3 end] $sense]
+        set beyond [expr {$sense eq "max" ? "over" : "under"}]
         puts "$name: [dict get $result count] runs, worst [dict get $result worst],\
-              [dict get $result over] over $limit"
+              best [dict get $result best], [dict get $result over] $beyond $limit"
         foreach path [dict get $result unread] {
             puts "Error: $path prints no $name"
         }

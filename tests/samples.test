@@ -62,10 +62,23 @@ test samples-4.3 {the script fails on an unread run} -body {
     catch {exec tclsh [file join $root measure samples.tcl] -max -5 offset_mv \
         {*}$runs [file join $cases nothing.log]} output
     set output
-} -match glob -result "offset_mv: 4 runs, worst -2, 2 over -5\nError: *nothing.log prints no offset_mv*"
+} -match glob -result "offset_mv: 4 runs, worst -2, best -8, 2 over -5\nError: *nothing.log prints no offset_mv*"
 
 test samples-4.4 {the script prints the tally} -body {
     exec tclsh [file join $root measure samples.tcl] -max -5 offset_mv {*}$runs
-} -result "offset_mv: 4 runs, worst -2, 2 over -5"
+} -result "offset_mv: 4 runs, worst -2, best -8, 2 over -5"
+
+test samples-4.5 {a lower limit counts the runs under it, the lowest is the worst} -body {
+    set result [samples::tally offset_mv -5 $runs min]
+    list [dict get $result worst] [dict get $result best] [dict get $result over]
+} -result {-8 -2 2}
+
+test samples-4.6 {the script prints the tally against a lower limit} -body {
+    exec tclsh [file join $root measure samples.tcl] -min -5 offset_mv {*}$runs
+} -result "offset_mv: 4 runs, worst -8, best -2, 2 under -5"
+
+test samples-4.7 {a sense other than max or min fails} -body {
+    samples::tally offset_mv -5 $runs mean
+} -returnCodes error -result {sense mean is neither max nor min}
 
 cleanupTests
