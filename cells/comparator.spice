@@ -10,10 +10,12 @@
 * Each PMOS sits in its own n-well tied to its source. Both drains sit one
 * PMOS threshold below out at the trip, because the gain stage is a PMOS from
 * out, so the trip stays put as the buffer moves. The anode side is 33/36 as
-* wide, which places the turn-off trip about 1 mV above zero: the switch then
-* opens before the current reverses, also at idle and at light load. The
-* anode jump after turn-off, k times the trip, stays below the turn-on trip
-* for sources up to about 2 kOhm over the mismatch spread.
+* wide, which places the turn-off trip 1.3 to 2.8 mV above zero (ss_cold to
+* ff_hot): the switch then opens before the current reverses, also at idle
+* and at light load. The anode jump after turn-off, k times the trip, stays
+* below the turn-on trip for sources up to 5 kOhm over 30 mismatch samples.
+* A narrower anode side lifts the trip and lets 5 kOhm fire again at ff_hot
+* (failure note 16).
 
 * 264 um2, anode side, drain is the stage output
 xmpa   sense   common  anode  anode  sky130_fd_pr__pfet_g5v0d10v5  w=33  l=8  nf=4
@@ -24,9 +26,10 @@ xmpo   common  common  out    out    sky130_fd_pr__pfet_g5v0d10v5  w=36  l=8  nf
 
 * Sinks of eight strings a side, each two bias units in series, give 128 um2
 * a side at four units of current. Twice the strings of the first drawing:
-* the faster pair holds one turn-off a half wave at a 5 kOhm source and the
-* reverse charge at 1 MOhm under mismatch (failure note 15), and twice the
-* gate area halves the sinks' share of the offset variance.
+* the faster pair holds one turn-off a half wave at a 5 kOhm source and
+* keeps 179 of 180 mismatch runs at 1 MOhm under 5 % reverse charge (failure
+* note 15), and twice the gate area halves the sinks' share of the offset
+* variance.
 
 * anode-side sink
 xmna1a  sense    vbn  sense1   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8

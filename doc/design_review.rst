@@ -62,18 +62,17 @@ table.
      - After turn-off the anode jumps to k times the turn-off trip, and a
        positive trip fires the switch again.
      - major
-     - Turn-off trip about 1 mV above zero with an offset sigma of 1.3 mV and
-       a turn-on trip of 80 to 120 mV, so k times the trip stays below the
-       turn-on trip up to about 2 kOhm. At 5 kOhm (k = 37) the mismatch tail
-       is open (failure note 11).
+     - Turn-off trip 1.3 to 2.8 mV above zero (ss_cold to ff_hot) with an
+       offset sigma of 1.2 to 1.3 mV, and a turn-on trip of 85 to 126 mV,
+       so k times the trip stays below the turn-on trip up to 5 kOhm
+       (k = 37). The comparator with sinks of eight strings a side and
+       twelve hysteresis units holds it; the first drawing, with four
+       strings and seven units, re-fired at 2.05 and 5 kOhm (failure
+       notes 11 and 15).
      - 30 mismatch samples of the rectify bench at tt, ss_cold and ff_hot,
        1 kOhm, 2.05 kOhm and 5 kOhm sources, both locked amplitudes
-       (section 3): two turn-ons a period in all 186 runs at 1 kOhm,
-       in 185 of 186 at 2.05 kOhm (one sample at ss_cold, 2.0 V gives
-       three) and in 182 of 186 at 5 kOhm (three at ss_cold, four at
-       ff_hot). Three attempts at least on and off times
-       were withdrawn (failure note 11), so the 5 kOhm case stays in the
-       pending list.
+       (``make mismatch`` on commit 6eef717, section 3): two turn-ons a
+       period in all 540 runs. Met.
    * - DR4
      - Input pairs of 8 um2 give a sigma of 6 to 7.5 mV and fail the offset
        row for some seed sets.
@@ -200,9 +199,14 @@ table.
      - major
      - Same as RV1.
      - Rows light_load_reverse and light_load_pulses at 200 kOhm and 1 MOhm,
-       both amplitudes, every corner, over eight periods: reverse charge at most 0.67 %
-       (ss_cold, 2.75 V, 1 MOhm) and at most two turn-ons in any period. The
-       rectify bench prints the reverse charge while the gate is low.
+       both amplitudes, every corner, over eight periods, hold on the
+       nominal circuit (figures in the README's results). Under mismatch
+       (``make mismatch`` on commit 6eef717, section 3) 179 of 180 runs at
+       1 MOhm stay under 5 % reverse charge and all give at most two
+       turn-ons a period; sample 20 at ss_cold, 2.75 V gives 7.88 %. Six
+       attempts (failure notes 15 and 16) show that the window between this
+       tail and re-firing at 5 kOhm needs a smaller offset spread than the
+       present input pair gives, so this guard stays in the pending list.
    * - RV3
      - At a 1 MOhm load 7 of 30 samples gave no figure, because the preset
        search overshot and the drift gate refused the run.
@@ -211,10 +215,9 @@ table.
        the Illinois halving. At light load the switch fires in some half
        waves only, so the light-load figures are taken over eight periods.
      - 30 samples at 1 MOhm, both amplitudes, at tt, ss_cold and ff_hot
-       (section 3): every one of the 186 runs gives a figure. At most two
-       turn-ons a period in every run, but 3 of 186 runs exceed 5 % reverse
-       charge (worst 13.7 % at ss_cold, 2.75 V), in samples whose turn-off
-       trip lies below zero. That tail stays in the pending list.
+       (``make mismatch`` on commit 6eef717, section 3): every one of the
+       180 runs gives a figure. Met; the reverse-charge tail of those runs
+       is RV2's.
    * - RV4
      - The README's results did not say which figures were extracted.
      - minor
@@ -341,10 +344,14 @@ benches/crossings.toml rectify --corner ss_hot --samples 0 --at rsrc=5000``
 at both locked points) gives two turn-ons a period, 94.63 % at 2.75 V and
 94.34 % at 2.0 V.
 
-The rectify bench ran with 30 fixed-seed mismatch samples (``signoff sim
-signoff/odiode.toml rectify --samples 30 --at amp=A --at rload=R --at
-rsrc=S``) at each corner. The following table gives the pulse count, the
-worst reverse charge and the efficiency spread of the 31 runs at each point.
+The rectify bench ran with 30 fixed-seed mismatch samples of the extracted
+blocks at each corner (``make mismatch`` on commit 6eef717, whose circuits
+are those of 4900efa, tallied by ``make mismatch-tally``; ``signoff sim
+signoff/odiode.toml rectify --samples 30 --seed 0 --corner C --at amp=A --at
+rload=R --at rsrc=S``). The following table gives, for the 30 samples at
+each point, the runs with two turn-ons a period, the worst reverse charge and
+the efficiency from the worst to the best sample. Every sample printed its
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -353,140 +360,124 @@ worst reverse charge and the efficiency spread of the 31 runs at each point.
      - Amplitude, load
      - Source
      - Two turn-ons
-     - Turn-ons seen
      - Worst reverse (%)
      - Efficiency (%)
    * - tt
      - 2.75 V, 20 kOhm
      - 1 kOhm
-     - 31 of 31
-     - 2
-     - 0.149
-     - 96.11 to 96.38
+     - 30 of 30
+     - 0.086
+     - 95.74 to 96.15
    * - tt
      - 2.0 V, 50 kOhm
      - 1 kOhm
-     - 31 of 31
-     - 2
-     - 0.203
-     - 95.88 to 96.75
+     - 30 of 30
+     - 0.102
+     - 94.78 to 96.04
    * - tt
      - 2.75 V, 20 kOhm
      - 2.05 kOhm
-     - 31 of 31
-     - 2
-     - 0.109
-     - 96.23 to 96.53
+     - 30 of 30
+     - 0.058
+     - 95.83 to 96.27
    * - tt
      - 2.0 V, 50 kOhm
      - 2.05 kOhm
-     - 31 of 31
-     - 2
-     - 0.191
-     - 96.06 to 96.98
+     - 30 of 30
+     - 0.069
+     - 94.91 to 96.23
    * - tt
      - 2.75 V, 20 kOhm
      - 5 kOhm
-     - 31 of 31
-     - 2
-     - 0.070
-     - 95.73 to 96.12
+     - 30 of 30
+     - 0.021
+     - 95.24 to 95.81
    * - tt
      - 2.0 V, 50 kOhm
      - 5 kOhm
-     - 31 of 31
-     - 2
-     - 0.124
-     - 95.87 to 96.92
-   * - ss_cold
-     - 2.75 V, 20 kOhm
-     - 1 kOhm
-     - 31 of 31
-     - 2
-     - 0.290
-     - 96.41 to 96.63
-   * - ss_cold
-     - 2.0 V, 50 kOhm
-     - 1 kOhm
-     - 31 of 31
-     - 2
-     - 0.474
-     - 96.28 to 97.00
-   * - ss_cold
-     - 2.75 V, 20 kOhm
-     - 2.05 kOhm
-     - 31 of 31
-     - 2
-     - 0.233
-     - 96.48 to 96.72
-   * - ss_cold
-     - 2.0 V, 50 kOhm
-     - 2.05 kOhm
-     - 30 of 31
-     - 2, 3
-     - 0.404
-     - 96.40 to 97.17
-   * - ss_cold
-     - 2.75 V, 20 kOhm
-     - 5 kOhm
-     - 30 of 31
-     - 2, 3
-     - 0.147
-     - 95.78 to 96.10
-   * - ss_cold
-     - 2.0 V, 50 kOhm
-     - 5 kOhm
-     - 30 of 31
-     - 2, 3
-     - 0.762
-     - 95.76 to 96.93
-   * - ff_hot
-     - 2.75 V, 20 kOhm
-     - 1 kOhm
-     - 31 of 31
-     - 2
-     - 0.062
-     - 95.69 to 96.03
-   * - ff_hot
-     - 2.0 V, 50 kOhm
-     - 1 kOhm
-     - 31 of 31
-     - 2
-     - 0.074
-     - 95.17 to 96.22
-   * - ff_hot
-     - 2.75 V, 20 kOhm
-     - 2.05 kOhm
-     - 31 of 31
-     - 2
+     - 30 of 30
      - 0.039
-     - 95.86 to 96.23
+     - 94.59 to 96.08
+   * - ss_cold
+     - 2.75 V, 20 kOhm
+     - 1 kOhm
+     - 30 of 30
+     - 0.194
+     - 96.13 to 96.47
+   * - ss_cold
+     - 2.0 V, 50 kOhm
+     - 1 kOhm
+     - 30 of 30
+     - 0.290
+     - 95.43 to 96.51
+   * - ss_cold
+     - 2.75 V, 20 kOhm
+     - 2.05 kOhm
+     - 30 of 30
+     - 0.143
+     - 96.17 to 96.54
+   * - ss_cold
+     - 2.0 V, 50 kOhm
+     - 2.05 kOhm
+     - 30 of 30
+     - 0.249
+     - 95.52 to 96.64
+   * - ss_cold
+     - 2.75 V, 20 kOhm
+     - 5 kOhm
+     - 30 of 30
+     - 0.085
+     - 95.41 to 95.89
+   * - ss_cold
+     - 2.0 V, 50 kOhm
+     - 5 kOhm
+     - 30 of 30
+     - 1.653
+     - 94.75 to 96.31
+   * - ff_hot
+     - 2.75 V, 20 kOhm
+     - 1 kOhm
+     - 30 of 30
+     - 0.016
+     - 95.19 to 95.68
+   * - ff_hot
+     - 2.0 V, 50 kOhm
+     - 1 kOhm
+     - 30 of 30
+     - 0.012
+     - 93.69 to 95.19
+   * - ff_hot
+     - 2.75 V, 20 kOhm
+     - 2.05 kOhm
+     - 30 of 30
+     - 0.009
+     - 95.31 to 95.84
    * - ff_hot
      - 2.0 V, 50 kOhm
      - 2.05 kOhm
-     - 31 of 31
-     - 2
-     - 0.038
-     - 95.39 to 96.49
+     - 30 of 30
+     - 0.003
+     - 93.84 to 95.41
    * - ff_hot
      - 2.75 V, 20 kOhm
      - 5 kOhm
-     - 30 of 31
-     - 2, 4
-     - 0.012
-     - 95.49 to 95.96
+     - 30 of 30
+     - 0.001
+     - 94.82 to 95.50
    * - ff_hot
      - 2.0 V, 50 kOhm
      - 5 kOhm
-     - 30 of 31
-     - 2, 4
-     - 0.010
-     - 95.25 to 96.50
+     - 30 of 30
+     - 0.002
+     - 93.51 to 95.31
 
-The light-load bench ran with 30 samples at 1 MOhm (``signoff sim
-signoff/odiode.toml rectify_light --samples 30 --at rload=1e6 --at
-periods=8``). The following table gives the figures of the 31 runs at each
-point.
+All 540 runs give two turn-ons a period, so the guard against a second turn-on
+(DR3) holds up to a 5 kOhm source at every corner, and the efficiency stays
+above the rows' 75 % in every sample.
+
+The light-load points ran with 30 samples at 1 MOhm over eight periods (same
+command, ``--at rload=1e6 --at periods=8``, no source resistance given, so
+1 kOhm). The following table gives their figures.
 
 .. list-table::
    :header-rows: 1
@@ -497,49 +488,62 @@ point.
      - Turn-ons a period
      - Worst reverse (%)
      - Worst reverse while on (%)
-     - Efficiency (%)
+     - Runs over 5 %
    * - tt
      - 2.0 V
-     - 31 of 31
-     - 0 to 1
-     - 1.793
-     - 1.719
-     - 74.8 to 86.7
+     - 30 of 30
+     - 1 to 2
+     - 0.645
+     - 0.580
+     - 0
    * - tt
      - 2.75 V
-     - 31 of 31
-     - 1 to 2
-     - 5.221
-     - 5.116
-     - 78.1 to 85.5
+     - 30 of 30
+     - 2
+     - 2.398
+     - 2.307
+     - 0
    * - ss_cold
      - 2.0 V
-     - 31 of 31
-     - 1 to 2
-     - 5.028
-     - 4.948
-     - 77.3 to 90.6
+     - 30 of 30
+     - 2
+     - 2.856
+     - 2.796
+     - 0
    * - ss_cold
      - 2.75 V
-     - 31 of 31
-     - 1 to 2
-     - 13.665
-     - 13.568
-     - 78.2 to 85.7
+     - 30 of 30
+     - 2
+     - 7.881
+     - 7.784
+     - 1
    * - ff_hot
      - 2.0 V
-     - 31 of 31
-     - 0 to 1
-     - 0.348
-     - 0.304
-     - 65.9 to 81.2
+     - 30 of 30
+     - 1
+     - 0.043
+     - 0.004
+     - 0
    * - ff_hot
      - 2.75 V
-     - 31 of 31
-     - 1 to 2
-     - 1.166
-     - 1.094
-     - 71.1 to 83.0
+     - 30 of 30
+     - 2
+     - 0.191
+     - 0.133
+     - 0
+
+One run of 180, sample 20 at ss_cold and 2.75 V, carries 7.88 % reverse
+charge; the next worst at that point is 3.81 %. In that sample the switch
+carries 68 uA at turn-on at each peak and stays on until anode is 3.7 mV
+below out, 17 us after the current reversed (the sample rerun alone with
+anode saved), so its turn-off trip lies in the low tail. That guard stays in
+the pending list (RV2 and failure note 16).
+
+The offset bench with 30 samples at each corner (same run) gives turn-on trips
+of 91.2 to 113.6 mV at tt, 73.4 to 93.7 mV at ss_cold and 112.0 to 136.7 mV
+at ff_hot, all below the 150 mV of the offset ramp, and turn-off trips of
+-0.76 to +3.70 mV, -1.43 to +3.13 mV and +0.14 to +4.55 mV, with 5, 7 and 0
+samples below zero.
 
 4. Not checked
 ==============

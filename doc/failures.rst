@@ -125,8 +125,8 @@ sense, so sense sits between rise, which moves the other way at each edge,
 and the vss ring. The coupling to the gain stage output fell to 1.3 fF, and
 the same 31 samples count two turn-ons at ss_cold, tt and ff_hot.
 
-11. Re-firing at a 5 kOhm source (open)
-=======================================
+11. Re-firing at a 5 kOhm source
+=================================
 
 With the turn-off trip about 1 mV above zero, 30 mismatch samples of the
 drawn rectifier at a 5 kOhm source gave more than two turn-ons a period in
@@ -160,10 +160,10 @@ stage output after turn-on and the sense node after turn-off.
   and one at ff_hot, 2.0 V gave no figure, with the switch turning on only
   after the body diode had conducted.
 
-The comparator is back to the circuit without timers, and the guard of the
-design review against a second turn-on at a 5 kOhm source under mismatch
-stays open in the sign-off's pending list with the figures of the design
-review's mismatch table.
+The comparator went back to the circuit without timers. The re-firing was
+fixed by the comparator of failure note 15, with twice the sink strings and
+twelve hysteresis units, which gives two turn-ons a period in all 540
+mismatch runs up to 5 kOhm (``make mismatch`` on commit 6eef717).
 
 12. A turn-on lost to a long time step
 ======================================
@@ -199,8 +199,8 @@ the generator. While all four converter channels are off, nothing but a
 each converter node 1 pF to vss, which moves the model's efficiency at the
 locked point by less than 0.01 points.
 
-15. Light-load reverse charge and re-firing under mismatch (open)
-=================================================================
+15. Light-load reverse charge and re-firing under mismatch
+==========================================================
 
 On the extracted blocks with 30 fixed-seed samples, 2 of 62 runs at ss_cold
 and a 1 MOhm load gave more than 5 % reverse charge (5.03 % at 2.0 V, 13.7 %
@@ -227,6 +227,47 @@ each):
   1.1 %, and the 5 kOhm source re-fired in 2 runs at ff_hot (6 and 8
   turn-ons), with the turn-on trip at ss_cold up to 131 mV.
 
-The first attempt is the lead for a redrawn comparator, with fewer
-hysteresis units to bring the ff_hot turn-on trip back under 150 mV. It is
-not drawn, so both guards stay open in the pending list.
+The first attempt was the lead. A fourth trial netlist, the doubled units
+with ten hysteresis units, brought the ff_hot turn-on trip to 102 to 124 mV
+but let one of 30 samples at ff_hot, 2.0 V and 5 kOhm turn on seven times a
+period. The comparator was then redrawn on commit 4900efa with sinks of
+eight strings a side (128 um2) and twelve hysteresis units: turn-on trips of
+84.7, 103.6 and 125.7 mV at ss_cold, tt and ff_hot, 73 to 137 mV over 30
+samples at each corner. ``make mismatch`` on commit 6eef717 gives two
+turn-ons a period in all 540 runs up to 5 kOhm, which closes the re-firing,
+and 179 of 180 runs at 1 MOhm under 5 % reverse charge; the one left is
+failure note 16.
+
+16. One light-load sample over 5 % reverse charge (open)
+=========================================================
+
+With the comparator of failure note 15, sample 20 of 30 at ss_cold, 2.75 V
+and 1 MOhm carries 7.88 % reverse charge (``make mismatch`` on commit
+6eef717); the next worst of the 180 light-load runs is 3.81 %. Rerun alone
+with anode saved, the switch stays on until anode is 3.7 mV below out, 17 us
+after the current reversed: the turn-off trip of that sample lies in the low
+tail, where at 1 MOhm the late turn-off returns a large part of the little
+charge that a peak delivers. Raising the trip moves the tail up but lets the
+5 kOhm source fire again at ff_hot, where the trip is highest. Three trial
+netlists of the extracted comparator, each run with the same 30 seeds at the
+failing point and at ff_hot, 5 kOhm, moved the trip by narrowing the anode
+half of the input pair:
+
+- Fingers of 8.125 um in place of 8.25 um (trip +0.74 mV at ss_cold, +0.91 mV
+  at ff_hot): sample 20 at 5.25 %, and every other point run held: ff_hot and
+  ss_cold at 5 kOhm at both amplitudes, ss_cold at 2.0 V and tt at 2.75 V
+  at 1 MOhm.
+- Fingers of 8.05 um (+1.16 and +1.69 mV): sample 20 at 3.81 %, but one of
+  30 samples at ff_hot, 2.75 V, 5 kOhm turns on three times a period.
+- Fingers of 8.0 um (+1.46 and +2.11 mV): sample 20 at 3.06 %, and two of the
+  first six samples at ff_hot, 2.75 V, 5 kOhm turn on four times.
+
+So at this offset spread the window between the two guards is too narrow to
+hold both with margin. A fourth trial doubled the input pair, which cut the
+offset sigma from 1.22 to 1.01 mV, but moved the ss_cold trip down to
+0.68 mV mean and slowed the comparator: four of 30 samples at ss_cold,
+2.75 V, 1 MOhm exceeded 5 % (worst 8.50 %) and turned on three times a
+period. A larger pair with its ratio and sink current set again is the next
+step; it is not drawn, so the guard stays in the pending list with its best
+figure, 7.88 % in one run of 180, and the comparator keeps its 8.25 um
+fingers.

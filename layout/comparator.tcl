@@ -41,8 +41,11 @@ proc device {type parameters x y} {
 
 set pair_x     {-31.305 -10.435 10.435 31.305}
 set pair_y     13.3
-# the A halves are narrower, so they sit lower to share the gate line
-set narrow_y   [expr {$pair_y - 0.375}]
+# finger widths of the A (anode) and B (out) halves; the A halves are
+# narrower, so they sit lower by half the difference to share the gate line
+set width_a    8.25
+set width_b    9
+set narrow_y   [expr {$pair_y - ($width_b - $width_a) / 2.0}]
 set finger     8.29
 
 set rows_y     {5.24 2.62 0.0 -2.62 -5.24 -7.86}
@@ -109,8 +112,8 @@ rect m1 $edge_left $inner_top $edge_right $edge_top
 # Input pair
 # ------------------------------------------------------------------------------
 
-set half_a {w 8.25 l 8 nf 2 topc 0 viagt 100}
-set half_b {w 9    l 8 nf 2 topc 0 viagt 100}
+set half_a [list w $width_a l 8 nf 2 topc 0 viagt 100]
+set half_b [list w $width_b l 8 nf 2 topc 0 viagt 100]
 foreach x $pair_x kind {a b b a} {
     if {$kind eq "a"} {
         device pfet $half_a $x $narrow_y
@@ -161,15 +164,17 @@ lassign $out_bar out_bottom out_top
 lassign $anode_bar anode_bottom anode_top
 
 foreach x $pair_x kind {a b b a} {
+    # the diffusion contacts span the finger less 0.24 below and plus 0.12
+    # above its middle, and the ring's inner edge lies 0.835 above the top
     if {$kind eq "a"} {
         set y $narrow_y
-        set contact {-3.885 4.245}
-        set ring_top [expr {$y + 4.96}]
+        set width $width_a
     } else {
         set y $pair_y
-        set contact {-4.26 4.62}
-        set ring_top [expr {$y + 5.335}]
+        set width $width_b
     }
+    set contact [list [expr {0.24 - $width / 2.0}] [expr {$width / 2.0 + 0.12}]]
+    set ring_top [expr {$y + $width / 2.0 + 0.835}]
     set bottom [expr {$y + [lindex $contact 0]}]
     set top    [expr {$y + [lindex $contact 1]}]
 
