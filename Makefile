@@ -263,7 +263,10 @@ signoff:
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=1; \
-	done; exit $$status
+	done; \
+	echo "== open items of the project's own in signoff/pending"; \
+	grep -v '^#' signoff/pending | grep . || echo "none"; \
+	exit $$status
 
 clean:
 	rm -rf build spec

@@ -43,7 +43,8 @@ table.
        a gate that starts in the wrong state or crosses the wrong way
        (tcltest ``offset-*`` cases, including a swapped edge). The rectify
        bench prints the reverse charge carried while the gate is low
-       (``reverse_on_pct``): at most 0.048 % of forward charge over every rectify row of the sign-off.
+       (``reverse_on_pct``): at most 0.014 % of forward charge over the 18
+       rectify runs of the sign-off (``make datasheet`` on commit 920b81e).
    * - DR2
      - The passive path crosses 1.6 V in the first half wave and falls back
        in every trough, so "first time at 1.6 V" reports a start that never
@@ -79,10 +80,12 @@ table.
      - major
      - PMOS pair of 264 and 288 um2 at L = 8 um, sinks of 128 um2 a side
        (64 um2 until failure note 15).
-     - ``make offset`` (300 samples at tt): a turn-off trip of +1.09 mV mean
-       and 1.38 mV sigma (-3.05 to +5.24 mV at 3 sigma), on the extracted
-       comparator, against a hand value of 2.5 mV at most. The 30-sample row gives
-       -2.6 to 5.0 mV (mean and 3 sigma).
+     - 300 offset samples at tt (``signoff sim signoff/odiode.toml offset
+       --samples 300 --seed 0`` in ``make datasheet`` on commit 920b81e): a
+       turn-off trip of +1.76 mV mean and 1.32 mV sigma (-2.20 to +5.71 mV
+       at 3 sigma), on the extracted comparator, against a hand value of
+       2.5 mV at most. The 30-sample row gives -2.19 to 5.45 mV (mean and
+       3 sigma).
    * - DR5
      - The buffer settles with a time constant of 28 to 41 ms, so four
        periods from a wrong preset read a wrong efficiency and out.
@@ -110,15 +113,14 @@ table.
        vbp, and a native gate hold keeps the gate at vss while the bias is
        dead.
      - Coldstart prints the highest gate voltage before the bias reaches half
-       its final current: 0.145 V at
-       ss_cold, 1.07 V at tt and 1.00 V at ff_hot. With the PMOS gain
-       stage, cmp rests high (switch off) as soon as the bias runs, so once
-       the gate hold lets go the gate follows out for a few microseconds,
-       until the comparator turns the switch on. The bias then carries about
-       30 % of its final current, and out is near 1.05 V, so the start is
-       not delayed: 1.35 ms at tt. The row cold_start_body_pnp, a cold start
-       at ss_cold with the body junction modelled as the kit's PNP, gives
-       1.405 ms.
+       its final current: 0.145 V at ss_cold, 0.065 V at tt and 0.0004 V at
+       ff_hot (``make datasheet`` on commit 920b81e), so the gate stays near
+       vss and the start runs through the channel: 1.348, 1.421 and
+       1.288 ms. On commit e548eb2, with the earlier comparator, the gate
+       rose to 1.07 V at tt and 1.00 V at ff_hot for a few microseconds
+       after the gate hold let go, without delaying the start. The row
+       cold_start_body_pnp, a cold start at ss_cold with the body junction
+       modelled as the kit's PNP, gives 1.402 ms.
    * - DR7
      - The comparator lag moves the trip by 2 to 3 mV, so a fast ramp reads a
        flattering offset.
@@ -138,7 +140,8 @@ table.
      - The loss bench splits the transistor run at tt into block energies
        taken at every block port, and the row loss_closure holds their sum
        to the input within 0.5 %. The datasheet's loss budget (section 11)
-       is made from that run.
+       is made from that run; on commit 920b81e the terms add up to the
+       input within 0.00 % of it.
    * - DR9
      - Hysteresis by positive feedback in the gain stage refers back through
        the common-gate gain as a few mV, and the switch turns on several
@@ -163,7 +166,7 @@ table.
        a native detector that works at out = 0.6 V.
      - Row restart_after_decay at ss_cold (2.0 V, 500 Hz, 1 kOhm, 100 nF,
        50 kOhm, body junction as the kit's PNP, out and gate preset to 0.6 V)
-       gives 1.376 ms.
+       gives 1.374 ms (``make datasheet`` on commit 920b81e).
 
 2. Findings on the first landing
 ================================
@@ -191,7 +194,9 @@ table.
        after a buffer ramp from 0 V.
      - Row idle_current_on_state: the idle current from the forced on state
        is at most 2 uA at every corner, 1.6, 2.75 and 3.3 V, -20, 27 and
-       85 C. Worst 0.67 uA (ff_hot, 85 C, 3.3 V). The switch lets go at every point.
+       85 C. Worst 1.047 uA (ff_hot, 85 C, 3.3 V; ``make datasheet`` on
+       commit 920b81e), the same as after a buffer ramp, so the switch lets
+       go at every point.
    * - RV2
      - At light load the switch conducted backwards after each peak, 4.5 to
        9.1 % reverse charge at 200 kOhm and 28 to 32 % at 1 MOhm, with a

@@ -40,40 +40,48 @@ The table below gives every row of the specification with its worst figure over
 the corners it names. Every figure comes from the drawn leaf blocks, extracted
 by Magic with capacitance only and wired by the schematic top level
 (`signoff run signoff/odiode.toml`). The offset row's 30 mismatch samples
-run on the same extracted blocks, and the model row has no figure yet. All
-figures in this section come from one `make test` run in a clean clone of
-commit e548eb2 on 2026-12-22.
+run on the same extracted blocks, and the model rows compare the Verilog-A
+model, calibrated on those blocks, with them. All figures in this section
+come from one `make datasheet` run, which makes the three sign-off runs, on
+commit 920b81e on 2026-12-22 (`spec/values.csv` of each).
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
-| efficiency_typical | at least 85 % | 96.21 % | tt amp=2.75 rload=20000 | met |
-| efficiency_high_amplitude | at least 75 % | 95.81 % | ff_hot amp=2.75 rload=20000 | met |
-| efficiency_low_amplitude | at least 75 % | 95.52 % | ff_hot amp=2.0 rload=50000 | met |
+| efficiency_typical | at least 85 % | 95.96 % | tt amp=2.75 rload=20000 | met |
+| efficiency_high_amplitude | at least 75 % | 95.45 % | ff_hot amp=2.75 rload=20000 | met |
+| efficiency_low_amplitude | at least 75 % | 94.48 % | ff_hot amp=2.0 rload=50000 | met |
 | cold_start | at most 60 ms | 1.421 ms | ss_cold | met |
-| reverse_high_amplitude | at most 5 % | 0.05077 % | ss_cold amp=2.75 rload=20000 | met |
-| reverse_low_amplitude | at most 5 % | 0.03109 % | ss_cold amp=2.0 rload=50000 | met |
-| quiescent_current | at most 2 uA | 0.4404 uA | tt | met |
-| comparator_offset | -30 to 30 mV | -2.6 to 5.0 mV | tt, mean and 3 sigma of 30 samples | met |
-| model_agreement | -3 to 3 points | none | | open, no model yet |
-| function_typical | at least 2.1 V | 2.227 V | tt amp=2.75 rload=20000 | met |
-| function_corners | at least 1.6 V | 1.759 V | ff_hot amp=2.0 rload=50000 | met |
-| single_pulse_high_amplitude | exactly 2 | 2 | tt amp=2.75 rload=20000 | met |
-| single_pulse_low_amplitude | exactly 2 | 2 | tt amp=2.0 rload=50000 | met |
+| reverse_high_amplitude | at most 5 % | 0.01579 % | ss_cold amp=2.75 rload=20000 | met |
+| reverse_low_amplitude | at most 5 % | 0.006961 % | ss_cold amp=2.0 rload=50000 | met |
+| quiescent_current | at most 2 uA | 0.6988 uA | tt | met |
+| comparator_offset | -30 to 30 mV | -2.19 to 5.45 mV | tt, mean and 3 sigma of 30 samples | met |
+| model_agreement | -3 to 3 points | 0.0437 points | tt amp=2.75 rload=20000 | met |
+| function_typical | at least 2.1 V | 2.226 V | tt amp=2.75 rload=20000 | met |
+| function_corners | at least 1.6 V | 1.757 V | ff_hot amp=2.0 rload=50000 | met |
+| single_pulse_high_amplitude | exactly 2 | 2 | every corner, amp=2.75 rload=20000 | met |
+| single_pulse_low_amplitude | exactly 2 | 2 | every corner, amp=2.0 rload=50000 | met |
 | bias_startup | at least 10 nA | 56.92 nA | ss_cold | met |
-| efficiency_typical_stretch | at least 90 % | 96.21 % | tt amp=2.75 rload=20000 | met (stretch) |
-| quiescent_current_stretch | at most 1 uA | 0.4404 uA | tt | met (stretch) |
+| efficiency_typical_stretch | at least 90 % | 95.96 % | tt amp=2.75 rload=20000 | met (stretch) |
+| quiescent_current_stretch | at most 1 uA | 0.6988 uA | tt | met (stretch) |
 
 The project adds rows of its own, also on the extracted leaf blocks. The two
 start rows run at ss_cold with the switch body diode modelled as the kit's
-vertical PNP, whose collector current is lost to the substrate.
+vertical PNP, whose collector current is lost to the substrate. The model
+rows show that the model is not tuned to the locked point alone, and that
+its fitted turn-off trip lies above zero; the loss row holds the datasheet's
+loss budget to the input energy.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
-| restart_after_decay | at most 20 ms | 1.376 ms | ss_cold | met |
-| cold_start_body_pnp | at most 60 ms | 1.405 ms | ss_cold | met |
-| idle_current_on_state | at most 2 uA | 0.6715 uA | ff_hot temp=85 vdd=3.3 | met |
-| light_load_reverse | at most 5 % | 0.6696 % | ss_cold amp=2.75 periods=8 rload=1000000 | met |
+| restart_after_decay | at most 20 ms | 1.374 ms | ss_cold | met |
+| cold_start_body_pnp | at most 60 ms | 1.402 ms | ss_cold | met |
+| idle_current_on_state | at most 2 uA | 1.047 uA | ff_hot temp=85 vdd=3.3 | met |
+| light_load_reverse | at most 5 % | 0.0719 % | ss_cold amp=2.75 periods=8 rload=1000000 | met |
 | light_load_pulses | at most 2 | 2 | tt amp=2.0 periods=8 rload=200000 | met |
+| loss_closure | -0.5 to 0.5 % | -1.2e-10 % | tt amp=2.75 rload=20000 | met |
+| model_agreement_light | -3 to 3 points | 0.156 points | tt, 2.0 V peak, 50 kOhm | met |
+| model_agreement_source | -3 to 3 points | 0.0450 points | tt, 2.75 V peak behind 5 kOhm | met |
+| model_turnoff_trip | at least 0 mV | 2.52 mV | tt amp=2.75 rload=20000 | met |
 
 The drawn blocks and the drawn top level are signed off in their own
 configurations, with zero DRC errors in the kit's KLayout deck and in Magic's
@@ -87,21 +95,27 @@ drawn rectifier, top-level wiring included, has one row at tt.
 | switch_resistance | at most 300 Ohm | 239.5 Ohm | ss_cold | met |
 | driver_gate_rise | at most 0.5 us | 0.2244 us | tt | met |
 | bias_block_startup | at least 10 nA | 56.92 nA | ss_cold | met |
-| comparator_turnon | 60 to 150 mV | 83.34 mV | ss_cold | met |
-| top_efficiency | at least 85 % | 96.21 % | tt amp=2.75 rload=20000 | met |
+| comparator_turnon | 60 to 150 mV | 125.8 mV | ff_hot | met |
+| top_efficiency | at least 85 % | 95.96 % | tt amp=2.75 rload=20000 | met |
 
-The sign-off prints SIGNOFF OPEN for `signoff/odiode.toml`, because the
-Verilog-A model, its agreement row, the sweep and the datasheet are not built
-yet, and SIGNOFF PASS for `signoff/odiode_blocks.toml` and
-`signoff/odiode_top.toml`. `signoff/pending` lists what is open, including one
-guard of the design review that is not met: under mismatch a few samples turn
-the switch on three or four times a period at 2.05 and 5 kOhm sources (design
-review, section 3, and failure note 11). This IP has no logic, so it has no
-logic bench, flow or logic fault.
+The sign-off prints SIGNOFF PASS for `signoff/odiode.toml`,
+`signoff/odiode_blocks.toml` and `signoff/odiode_top.toml` in that run. The
+planted faults are caught: an opened bias start-up leg and a comparator sink
+string left out (which moves the model's fitted turn-off trip to -5.2 mV and
+fails model_turnoff_trip) in the rectifier, and a contact row left out of the
+pass switch in the blocks; the top level has none. Only a last line of
+SIGNOFF PASS is signed off. `signoff/pending`, which `make test` prints after
+the three runs, holds one item of the project's own, a guard of the design
+review that is not met: under 30-sample mismatch of the extracted blocks,
+one run of 180 at a 1 MOhm load (ss_cold, 2.75 V) returns 7.88 % of its
+forward charge against 5 % (design review, section 3, and failure note 16).
+Up to a 5 kOhm source every one of 540 mismatch runs turns the switch on
+twice a period. This IP has no logic, so it has no logic bench, flow or logic
+fault.
 
 ## 2 Layout
 
-The whole rectifier is 143.5 by 81.5 um (11,695 um2). The converter and
+The whole rectifier is 143.5 by 89.36 um (12,823 um2). The converter and
 the pass switch stand at the left in substrate and n-well guard rings. The
 bias, the gate driver turned upside down and the comparator stand in a column
 at the right, with the driver's vbp pad facing the bias's between two out
@@ -149,6 +163,22 @@ The tests run the reductions' tcltest cases, draw the layout, compile the
 model, then run `signoff run` on every configuration in `signoff/`:
 
     make test
+
+The design review's guards run 30 fixed-seed mismatch samples of the
+extracted blocks at every corner: 1, 2.05 and 5 kOhm sources at both locked
+points, a 1 MOhm load at both amplitudes and the offset bench, tallied
+against two turn-ons a period, 5 % reverse charge, the rows' 75 % efficiency
+and the offset ramp's 150 mV into `build/mismatch/summary.txt` (about an hour
+on 8 cores, not part of CI; `make mismatch-tally` reads the runs again):
+
+    make mismatch
+
+The review's runs at the crossings of the specification's ranges beyond the
+locked corners (slow and hot, fast and cold at 1.6 V, slow and cold at
+3.3 V, and passives against transistors) use the scratch configuration
+`benches/crossings.toml` (about a quarter of an hour, not part of CI):
+
+    make crossings
 
 Other targets are `make coldstart CORNER=ss TEMP=-20`, `make offset` (300
 fixed-seed mismatch samples of the comparator, with mean and sigma),
