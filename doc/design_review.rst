@@ -56,9 +56,12 @@ table.
        one with no pulse in the counted periods, print no start time. With
        the start-up leg opened (the ``open_startup`` patch on a clone, with
        the bias layout redrawn), ``signoff sim signoff/odiode.toml coldstart
-       --corner ss_cold`` prints no start time: out swings from 1.16 to
-       1.94 V in every period, the gate stays at vss and the bias carries at
-       most 3.5 pA.
+       --corner ss_cold`` printed no start time on commit e548eb2: out swung
+       from 1.16 to 1.94 V in every period, the gate stayed at vss and the
+       bias carried at most 3.5 pA. That run was not repeated on the present
+       comparator; the sign-off's run of the same planted fault (``make
+       datasheet`` on commit 920b81e) gives a bias current of 0.14 to 3.9 pA
+       against the 10 nA of bias_startup.
    * - DR3
      - After turn-off the anode jumps to k times the turn-off trip, and a
        positive trip fires the switch again.

@@ -43,7 +43,9 @@ by Magic with capacitance only and wired by the schematic top level
 run on the same extracted blocks, and the model rows compare the Verilog-A
 model, calibrated on those blocks, with them. All figures in this section
 come from one `make datasheet` run, which makes the three sign-off runs, on
-commit 920b81e on 2026-12-22 (`spec/values.csv` of each).
+commit 920b81e on 2026-12-22 (`spec/values.csv` of each); the same command in
+a clean clone of commit c033b04, which made the datasheet, gave the same
+figures.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
