@@ -27,23 +27,24 @@ temperature = $(if $(TEMP),--at temp=$(TEMP))
 # ------------------------------------------------------------------------------
 # Benches
 # ------------------------------------------------------------------------------
+# Every bench simulates the drawn blocks with the compiled model loaded.
 
-sim:
+sim: model layout
 	$(SIGNOFF) sim $(CONFIG) rectify --corner $(signoff_corner) --at amp=2.75 --at rload=20000 $(temperature)
 
-coldstart:
+coldstart: model layout
 	$(SIGNOFF) sim $(CONFIG) coldstart --corner $(signoff_corner) $(temperature)
 
-quiescent:
+quiescent: model layout
 	$(SIGNOFF) sim $(CONFIG) quiescent --corner $(signoff_corner) $(temperature)
 
-bias:
+bias: model layout
 	$(SIGNOFF) sim $(CONFIG) bias --corner $(signoff_corner) $(temperature)
 
-restart:
+restart: model layout
 	$(SIGNOFF) sim $(CONFIG) restart --corner $(signoff_corner) $(temperature)
 
-offset:
+offset: model layout
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 --seed 0
 	$(TCLSH) measure/samples.tcl offset_mv build/signoff/odiode.sim.offset/spec/offset/*/post.log
 
@@ -75,43 +76,63 @@ sweep: model layout
 # ------------------------------------------------------------------------------
 # Mismatch guards
 # ------------------------------------------------------------------------------
-# The design review's guards against re-firing and light-load reverse charge:
-# 30 fixed-seed mismatch samples of the extracted blocks at every corner, at
-# 1, 2.05 and 5 kOhm sources at both locked points and at a 1 MOhm load at
-# both amplitudes, and the offset bench's trips at every corner. `make
-# mismatch` runs them into build/mismatch (about an hour on 8 cores; not part
-# of CI) and then `make mismatch-tally`, which reads their logs again into
-# build/mismatch/summary.txt: the turn-on trip against the offset ramp's
-# 150 mV, two turn-ons a period, 5 % reverse charge at 1 MOhm and the
-# efficiency rows' 75 %, with the turn-off trips under zero and the reverse
-# charge at the sources for information. A guard exceeded, or a sample that
+# The design review's guards run 30 fixed-seed mismatch samples of the
+# extracted blocks at these points (about an hour on 8 cores, not part of CI):
+#   every corner      1, 2.05 and 5 kOhm sources at both locked points
+#   every corner      1 MOhm load at both amplitudes, and the offset bench
+#   ss_cold, ff_hot   50 Hz, 2.75 V behind 5 kOhm into 20 kOhm
+# `make mismatch-tally` reads their logs again into build/mismatch/summary.txt.
+# Every point driven from a source must turn the switch on exactly twice a
+# period, carry 95 % of its forward charge through the switch channel and
+# reach the efficiency rows' 75 %. At 1 MOhm a half wave below the trip may
+# fire none, so there the guards are at most two turn-ons and 5 % reverse
+# charge. The turn-on trip must stay below the top of the offset ramp. The
+# turn-off trips, the reverse charge at the sources and the forward share at
+# 1 MOhm are tallied for information. A guard exceeded, or a sample that
 # prints no figure, fails the target.
 
 MISMATCH = build/mismatch
 GUARD    = $(SIGNOFF) sim $(CONFIG) rectify --samples 30 --seed 0
 points.source = amp=2.75,rload=20000 amp=2.0,rload=50000
 points.light  = amp=2.75,rload=1e6,periods=8 amp=2.0,rload=1e6,periods=8
+points.slow   = freq=50,rsrc=5000,amp=2.75,rload=20000
 mismatch.corners = tt ss_cold ff_hot
+slow.corners     = ss_cold ff_hot
 
+# Top of the offset bench's anode ramp above out, in mV. It must follow
+# benches/offset.sp, because a sample that trips beyond it prints no figure.
+OFFSET_RAMP_TOP_MV = 500
+
+# run folder and options of a point
+point_tag = $$corner.$$(echo $$point | tr , .)
+point_args = $$(echo $$point | sed 's/^/--at /; s/,/ --at /g')
+
+# A run that exits with an error does not stop the others, because the
+# tally fails on every figure that a run left out.
 mismatch: model layout
 	rm -rf $(MISMATCH)
 	@mkdir -p $(MISMATCH)
 	printf '%s\n' 'command: make mismatch' "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty)" \
 	  "date: $$(date -u +%Y-%m-%d)" > $(MISMATCH)/run.txt
-	for corner in $(mismatch.corners); do \
+	-for corner in $(mismatch.corners); do \
 	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30 --seed 0 \
 	    --out $(MISMATCH)/offset_$$corner > $(MISMATCH)/offset_$$corner.log 2>&1; \
 	  for rsrc in 1000 2050 5000; do for point in $(points.source); do \
-	    tag=$$corner.$$(echo $$point | tr , .).rsrc=$$rsrc; \
-	    $(GUARD) --corner $$corner $$(echo $$point | sed 's/^/--at /; s/,/ --at /g') --at rsrc=$$rsrc \
+	    tag=$(point_tag).rsrc=$$rsrc; \
+	    $(GUARD) --corner $$corner $(point_args) --at rsrc=$$rsrc \
 	      --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
 	  done; done; \
 	  for point in $(points.light); do \
-	    tag=$$corner.$$(echo $$point | tr , .); \
-	    $(GUARD) --corner $$corner $$(echo $$point | sed 's/^/--at /; s/,/ --at /g') \
+	    tag=$(point_tag); \
+	    $(GUARD) --corner $$corner $(point_args) \
 	      --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
 	  done; \
 	done
+	-for corner in $(slow.corners); do for point in $(points.slow); do \
+	  tag=$(point_tag); \
+	  $(GUARD) --corner $$corner $(point_args) \
+	    --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
+	done; done
 	$(MAKE) mismatch-tally
 
 # tally LIMIT-OPTION NAME FOLDER: one line of samples.tcl into the summary;
@@ -121,29 +142,40 @@ tally = out=$$($(TCLSH) measure/samples.tcl $(1) $(2) $(3)/*_sample_*/post.log) 
 	echo "$$out" >> $(MISMATCH)/summary.txt
 guard = $(tally); case "$$out" in *" 0 over "*|*" 0 under "*) ;; *) status=1 ;; esac
 
+# guards of a point driven from a source, FOLDER
+source_guards = $(call guard,-max 2,pulses,$(1)); \
+	$(call guard,-min 2,pulses,$(1)); \
+	$(call guard,-min 95,forward_on_pct,$(1)); \
+	$(call guard,-min 75,efficiency_pct,$(1)); \
+	$(call tally,-max 5,reverse_pct,$(1))
+
 mismatch-tally:
 	test -f $(MISMATCH)/run.txt
 	{ echo 'command: make mismatch-tally'; echo "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty)"; \
 	  echo "date: $$(date -u +%Y-%m-%d)"; echo 'runs:'; sed 's/^/  /' $(MISMATCH)/run.txt; } > $(MISMATCH)/summary.txt
 	@status=0; for corner in $(mismatch.corners); do \
 	  dir=$(MISMATCH)/offset_$$corner/spec/offset; echo "== offset_$$corner" >> $(MISMATCH)/summary.txt; \
-	  $(call guard,-max 150,turnon_mv,$$dir); \
+	  $(call guard,-max $(OFFSET_RAMP_TOP_MV),turnon_mv,$$dir); \
 	  $(call tally,-min 0,offset_mv,$$dir); \
 	  for rsrc in 1000 2050 5000; do for point in $(points.source); do \
-	    tag=$$corner.$$(echo $$point | tr , .).rsrc=$$rsrc; dir=$(MISMATCH)/$$tag/spec/rectify; \
+	    tag=$(point_tag).rsrc=$$rsrc; dir=$(MISMATCH)/$$tag/spec/rectify; \
 	    echo "== $$tag" >> $(MISMATCH)/summary.txt; \
-	    $(call guard,-max 2,pulses,$$dir); \
-	    $(call guard,-min 75,efficiency_pct,$$dir); \
-	    $(call tally,-max 5,reverse_pct,$$dir); \
+	    $(call source_guards,$$dir); \
 	  done; done; \
 	  for point in $(points.light); do \
-	    tag=$$corner.$$(echo $$point | tr , .); dir=$(MISMATCH)/$$tag/spec/rectify; \
+	    tag=$(point_tag); dir=$(MISMATCH)/$$tag/spec/rectify; \
 	    echo "== $$tag" >> $(MISMATCH)/summary.txt; \
 	    $(call guard,-max 5,reverse_pct,$$dir); \
 	    $(call guard,-max 2,pulses,$$dir); \
 	    $(call tally,-max 5,reverse_on_pct,$$dir); \
+	    $(call tally,-min 95,forward_on_pct,$$dir); \
 	  done; \
-	done; cat $(MISMATCH)/summary.txt; exit $$status
+	done; \
+	for corner in $(slow.corners); do for point in $(points.slow); do \
+	  tag=$(point_tag); dir=$(MISMATCH)/$$tag/spec/rectify; \
+	  echo "== $$tag" >> $(MISMATCH)/summary.txt; \
+	  $(call source_guards,$$dir); \
+	done; done; cat $(MISMATCH)/summary.txt; exit $$status
 
 # ------------------------------------------------------------------------------
 # Crossings
@@ -155,7 +187,7 @@ mismatch-tally:
 # target. About a quarter of an hour; not part of CI.
 
 CROSSINGS = build/crossings
-crossing.corners = ss_hot ff_cold_low ss_high ff_rc_high ss_rc_low
+crossing.corners = ss_hot ff_cold_low ff_hot_low ss_high ff_rc_high ss_rc_low
 
 crossings: model layout
 	rm -rf $(CROSSINGS)

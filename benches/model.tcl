@@ -11,10 +11,18 @@ namespace eval model {
     variable levels      {1.6 2.75}
 
     # anode ramps of the comparator runs in V/s: the slow one is the offset
-    # bench's, the fast ones are near the anode slopes of a 500 Hz period
+    # bench's, the fast ones are near the anode slopes of a 500 Hz period,
+    # and the jumps cross ranges where no trip can lie
     variable slow_ramp   30.0
     variable rise_ramp   4000.0
     variable fall_ramp   800.0
+    variable jump_ramp   4000.0
+
+    # anode about out in V: at rest below every trip, at the top above every
+    # turn-on trip, and held on for the on-state currents
+    variable rest        -0.3
+    variable top         0.5
+    variable held        0.02
 
     # the locked point and the two points that show the model is not tuned to it
     variable points {
@@ -71,47 +79,78 @@ proc model::static_runs {folder header netlist vdd temperature} {
     return $parameters
 }
 
+# Anode waveform pieces, appended to the caller's points and time
+proc model::ramp {to rate} {
+    upvar 1 points points time time
+    set time [expr {$time + abs($to - [lindex $points end]) / $rate}]
+    lappend points $time $to
+}
+
+proc model::dwell {duration} {
+    upvar 1 points points time time
+    set time [expr {$time + $duration}]
+    lappend points $time [lindex $points end]
+}
+
 # Anode waveform around one buffer level, and the windows that the fit
 # reads: bias start with the anode below out, off-state currents, a slow
 # rising ramp, on-state currents, a slow falling ramp, then fast ramps.
+# Every rising ramp starts after 0.5 ms or more at rest, and every falling
+# ramp after 0.5 ms at the top, because a comparator with a latch or a
+# dwell timer may rest in either state between its trips. The slow ramps
+# keep 30 V/s over turn-on trips of 30 mV to 30 mV below the top and over
+# turn-off trips of 40 to -40 mV.
 proc model::comparator_schedule {level} {
     variable slow_ramp
     variable rise_ramp
     variable fall_ramp
-    set low  [expr {$level - 0.05}]
-    set high [expr {$level + 0.2}]
-    set held [expr {$level + 0.02}]
+    variable jump_ramp
+    variable rest
+    variable top
+    variable held
+    set low  [expr {$level + $rest}]
+    set high [expr {$level + $top}]
+    set on   [expr {$level + $held}]
 
-    set points [list 0 0 1e-3 [expr {$level - 0.3}] 2e-3 [expr {$level - 0.3}] 2.02e-3 $low]
-    set time 2.02e-3
+    # buffer start and off-state currents
+    set points [list 0 0 1e-3 $low 2e-3 $low]
+    set time 2e-3
     set schedule [dict create start {0 2e-3} idle {1.6e-3 1.9e-3}]
 
-    set end [expr {$time + ($high - $low) / $slow_ramp}]
-    lappend points $end $high
-    dict set schedule rise_slow [list $time $end $slow_ramp]
-    set time [expr {$end + 0.15e-3}]
-    lappend points $time $high [expr {$time + 20e-6}] $held [expr {$time + 1e-3}] $held
-    dict set schedule held [list [expr {$time + 0.7e-3}] [expr {$time + 1e-3}]]
-    set time [expr {$time + 1e-3}]
+    # slow rise
+    ramp [expr {$level + 0.03}] $jump_ramp
+    set from $time
+    ramp [expr {$high - 0.03}] $slow_ramp
+    dict set schedule rise_slow [list $from $time $slow_ramp]
+    ramp $high $jump_ramp
+    dwell 0.15e-3
 
-    set end [expr {$time + ($held - $low) / $slow_ramp}]
-    lappend points $end $low
-    dict set schedule fall_slow [list $time $end [expr {-$slow_ramp}]]
-    set time [expr {$end + 0.15e-3}]
-    lappend points $time $low
+    # on-state currents
+    ramp $on $jump_ramp
+    dwell 1e-3
+    dict set schedule held [list [expr {$time - 0.3e-3}] $time]
 
-    set end [expr {$time + ($high - $low) / $rise_ramp}]
-    lappend points $end $high
-    dict set schedule rise_fast [list $time $end $rise_ramp]
-    set time [expr {$end + 0.15e-3}]
-    lappend points $time $high [expr {$time + 20e-6}] $held [expr {$time + 0.2e-3}] $held
-    set time [expr {$time + 0.2e-3}]
+    # slow fall
+    ramp $high $jump_ramp
+    dwell 0.5e-3
+    ramp [expr {$level + 0.04}] $jump_ramp
+    set from $time
+    ramp [expr {$level - 0.04}] $slow_ramp
+    dict set schedule fall_slow [list $from $time [expr {-$slow_ramp}]]
 
-    set end [expr {$time + ($held - $low) / $fall_ramp}]
-    lappend points $end $low
-    dict set schedule fall_fast [list $time $end [expr {-$fall_ramp}]]
-    set time [expr {$end + 0.15e-3}]
-    lappend points $time $low
+    # fast rise
+    ramp $low $jump_ramp
+    dwell 0.5e-3
+    set from $time
+    ramp $high $rise_ramp
+    dict set schedule rise_fast [list $from $time $rise_ramp]
+
+    # fast fall
+    dwell 0.5e-3
+    set from $time
+    ramp [expr {$level - 0.1}] $fall_ramp
+    dict set schedule fall_fast [list $from $time [expr {-$fall_ramp}]]
+    dwell 0.15e-3
 
     list [lmap value $points {format %.9g $value}] $time $schedule
 }

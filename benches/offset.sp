@@ -5,8 +5,9 @@ offset: comparator trips on slow ramps of anode about out
 
 .option method=gear
 
-* vdiff ramp rate, V/s
+* vdiff ramp rate through the trips and top of the rising ramp
 .param rate = 30
+.param top  = 500m
 
 * ------------------------------------------------------------------------------
 * Held buffer
@@ -26,17 +27,33 @@ xswitch  out    gate out   0          pass_switch
 * ------------------------------------------------------------------------------
 * Anode stimulus
 * ------------------------------------------------------------------------------
-* Both ramps start beyond both trips, because between them the comparator is
-* bistable. The source rides on the held supply, so vdiff follows the PWL.
-.param tsettle = 2m
-.param tramp   = {0.2/rate}
-.param thold   = 0.5m
-.param tend    = {tsettle + 2 * tramp + thold + 0.2m}
+* Each ramp starts from a forced state, because a comparator with hysteresis,
+* a latch or a dwell timer may rest in either state between its trips. The
+* anode rests 300 mV below out, where only the off state stands, and holds
+* the top for 0.5 ms before the falling ramp. The slow rate covers every
+* turn-on trip from 30 mV to 30 mV below the top and every turn-off trip from
+* 40 to -40 mV, and the fast rate the ranges between. The source rides on the
+* held supply, so vdiff follows the PWL.
+.param fast   = 3k
+.param rest   = -300m
+.param tstart = 1m
+.param thold  = 0.5m
 
-vramp  drive  sup    pwl(0 -50m  {tsettle} -50m  {tsettle + tramp} 150m
-+                        {tsettle + tramp + thold} 150m
-+                        {tsettle + 2 * tramp + thold} -50m  {tend} -50m)
+* PWL corners
+.param t1     = {tstart + (30m - rest) / fast}
+.param t2     = {t1 + (top - 60m) / rate}
+.param t3     = {t2 + 30m / fast}
+.param t4     = {t3 + thold}
+.param t5     = {t4 + (top - 40m) / fast}
+.param t6     = {t5 + 80m / rate}
+.param tend   = {t6 + 0.1m}
+
+vramp  drive  sup    pwl(0 {rest}  {tstart} {rest}  {t1} 30m  {t2} {top - 30m}
++                        {t3} {top}  {t4} {top}  {t5} 40m  {t6} -40m  {tend} -40m)
 rsrc   drive  anode  1k
+
+* off at the operating point
+.ic v(cmp)={vdd} v(gate)={vdd}
 
 .tran 1u {tend}
 

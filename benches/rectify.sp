@@ -14,10 +14,15 @@ odiode rectify bench
 .param shift = 0
 .param search_shift = 0
 .param periods = 1
+.param tcoil = 0
 
 * generator, floating behind its source resistance
+* A coil generator has the inductance tcoil * rsrc in series, since its
+* resistance and inductance both grow with the square of the turns; a zero
+* tcoil leaves the resistive source of the locked rows.
 vgen   gen_p inn   sin(0 {amp} {freq})
-rsrc   gen_p gen_s {rsrc}
+rsrc   gen_p gen_l {rsrc}
+lsrc   gen_l gen_s {tcoil * rsrc}
 vsense gen_s inp   0
 
 * rectifier and its external buffer

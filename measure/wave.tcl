@@ -326,11 +326,13 @@ proc wave::efficiency {data period} {
     expr {100.0 * $output / $input}
 }
 
-# Each segment is cut where vin or iin changes sign, so the sign of the
-# input power is constant on every piece and |iin| is linear on it. Returns
-# the reverse charge and the part of it carried while the gate is low, each
-# as a share of the forward charge.
-proc wave::reverse_split {data period} {
+# Each segment is cut where vin, iin or the gate margin changes sign, so the
+# sign of the input power and the switch state are constant on every piece
+# and |iin| is linear on it. Returns the reverse charge, the reverse charge
+# carried while the gate is low and the forward charge carried while the gate
+# is low, each as a share of the forward charge. Forward charge carried while
+# the gate is high went through the switch body junction.
+proc wave::charge_split {data period} {
     lassign [window $data $period] first last
     set times [slice [dict get $data time] $first $last]
     set voltage [slice [dict get $data vin] $first $last]
@@ -338,8 +340,9 @@ proc wave::reverse_split {data period} {
     set margin [slice [gate_margin $data] $first $last]
 
     set forward 0.0
+    set forward_on 0.0
     set backward 0.0
-    set conducting 0.0
+    set backward_on 0.0
     foreach t0 [lrange $times 0 end-1] t1 [lrange $times 1 end] \
             v0 [lrange $voltage 0 end-1] v1 [lrange $voltage 1 end] \
             i0 [lrange $current 0 end-1] i1 [lrange $current 1 end] \
@@ -362,12 +365,16 @@ proc wave::reverse_split {data period} {
             set charge [expr {0.5 * ($b - $a) * ($t1 - $t0)
                               * (abs($i0 + $a * ($i1 - $i0))
                                  + abs($i0 + $b * ($i1 - $i0)))}]
+            set on [expr {$g0 + $middle * ($g1 - $g0) < 0}]
             if {$power > 0} {
                 set forward [expr {$forward + $charge}]
+                if {$on} {
+                    set forward_on [expr {$forward_on + $charge}]
+                }
             } elseif {$power < 0} {
                 set backward [expr {$backward + $charge}]
-                if {$g0 + $middle * ($g1 - $g0) < 0} {
-                    set conducting [expr {$conducting + $charge}]
+                if {$on} {
+                    set backward_on [expr {$backward_on + $charge}]
                 }
             }
         }
@@ -376,11 +383,13 @@ proc wave::reverse_split {data period} {
     if {$forward <= 0} {
         fail "no forward input charge over the period"
     }
-    list [expr {100.0 * $backward / $forward}] [expr {100.0 * $conducting / $forward}]
+    lmap charge [list $backward $backward_on $forward_on] {
+        expr {100.0 * $charge / $forward}
+    }
 }
 
 proc wave::reverse {data period} {
-    lindex [reverse_split $data $period] 0
+    lindex [charge_split $data $period] 0
 }
 
 # At light load the switch may fire in some half waves only, so the figures
@@ -390,7 +399,7 @@ proc wave::rectify {data period {count 1}} {
     variable drift_limit_mv
     set span [expr {$count * $period}]
     set efficiency [efficiency $data $span]
-    lassign [reverse_split $data $span] reverse reverse_on
+    lassign [charge_split $data $span] reverse reverse_on forward_on
     set level [average $data vout $span]
     lassign [pulse_range $data $period $count] pulses fewest
     set drift [expr {[drift $data vout $span] / $count}]
@@ -408,6 +417,7 @@ proc wave::rectify {data period {count 1}} {
         efficiency_pct $efficiency \
         reverse_pct    $reverse \
         reverse_on_pct $reverse_on \
+        forward_on_pct $forward_on \
         vout_v         $level \
         pulses         $pulses]
     if {$count > 1} {

@@ -7,6 +7,12 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] m
 namespace eval fit {
     variable ln2 [expr {log(2.0)}]
     variable knees {0.02 0.03 0.04 0.05 0.07 0.1 0.14 0.2}
+
+    # Gate crossings count only once out reaches 0.3 V. Below some 10 mV the
+    # gate follows out through its junctions until the driver's native hold
+    # takes it, which flips the margin about 1 ns into the buffer ramp. The
+    # drive itself starts near 1.1 V at tt, well above the floor.
+    variable start_floor 0.3
 }
 
 proc fit::fail {message} {
@@ -181,6 +187,42 @@ proc fit::gate_edge {data from to direction} {
     fail [format "gate has no %s crossing of out/2 between %.6g and %.6g s" $direction $from $to]
 }
 
+# Out at the first rise of the gate through out/2 between two times, once
+# out is above the start floor
+proc fit::start_level {data from to} {
+    variable start_floor
+    set times [dict get $data time]
+    set vout [dict get $data vout]
+    set margin [wave::gate_margin $data]
+    set first [wave::locate $times $from]
+    set last [wave::locate $times $to]
+
+    # first row at or above the floor
+    set floor {}
+    for {set index [expr {int(ceil($first))}]} {$index <= $last} {incr index} {
+        if {[lindex $vout $index] >= $start_floor} {
+            set floor $index
+            break
+        }
+    }
+    if {$floor eq {}} {
+        fail [format "out stays below %.3g V between %.6g and %.6g s" $start_floor $from $to]
+    }
+    if {[lindex $margin $floor] > 0} {
+        fail [format "gate is above out/2 when out reaches %.3g V at %.6g s" \
+                  $start_floor [lindex $times $floor]]
+    }
+
+    foreach crossing [wave::crossings $times $margin] {
+        lassign $crossing time position found
+        if {$position >= $floor && $position <= $last && $found eq "rise"} {
+            return [wave::at $vout $position]
+        }
+    }
+    fail [format "gate has no rise crossing of out/2 between %.6g and %.6g s with out above %.3g V" \
+              $from $to $start_floor]
+}
+
 proc fit::window_mean {data name from to} {
     set times [dict get $data time]
     set first [wave::locate $times $from]
@@ -210,11 +252,10 @@ proc fit::lag {trip_slow slope_slow trip_fast slope_fast} {
 proc fit::comparator {data schedule} {
     set figures [dict create]
     set vdiff [dict get $data vdiff]
-    set vout [dict get $data vout]
 
     # start of the gate drive
     lassign [dict get $schedule start] from to
-    dict set figures v_start [wave::at $vout [gate_edge $data $from $to rise]]
+    dict set figures v_start [start_level $data $from $to]
 
     # trips on the slow and fast ramps
     foreach {window direction} {

@@ -134,9 +134,12 @@ test fit-lag-none "a fast ramp that trips first fails" -body {
 # falls to 0 at the turn-on trip plus the lag shift of each ramp and rises
 # back at the turn-off trip less its shift, each edge a straight line over
 # 2 us so that the 1 us samples place it exactly. 0.5 uA is drawn from out
-# while off, and 0.3 uA from out and 0.1 uA from anode while on.
+# while off, and 0.3 uA from out and 0.1 uA from anode while on. Given a
+# start level, out ramps from 0 V to 2 V over 0.5 ms instead, the gate
+# crosses out/2 upwards at the first sample and back down at the second, as
+# in the fixture, and the drive starts where out passes that level.
 
-proc comparator_run {on off tau} {
+proc comparator_run {on off tau {start {}}} {
     set schedule [dict create \
         start     {0 1e-3} \
         idle      {0.5e-3 1e-3} \
@@ -146,8 +149,9 @@ proc comparator_run {on off tau} {
         rise_fast {6e-3 6.1e-3 2000.0} \
         fall_fast {7e-3 7.1e-3 -2000.0}]
     set shift [expr {$tau * log(2)}]
+    set drive [expr {$start eq {} ? 0.2e-3 : $start / 2.0 * 0.5e-3}]
     set events [list \
-        0.2e-3 0 \
+        $drive 0 \
         [expr {1e-3 + ($on + 0.1 + 100.0 * $shift) / 100.0}] 1 \
         [expr {4e-3 + (0.1 - $off + 100.0 * $shift) / 100.0}] 0 \
         [expr {6e-3 + ($on + 0.1 + 2000.0 * $shift) / 2000.0}] 1 \
@@ -160,7 +164,8 @@ proc comparator_run {on off tau} {
     for {set step 0} {$step <= 7100} {incr step} {
         set t [expr {$step * 1e-6}]
         lappend time $t
-        lappend vout 2.0
+        set out [expr {$start eq {} ? 2.0 : min(2.0, 2.0 * $t / 0.5e-3)}]
+        lappend vout $out
         if {$t < 1e-3} {
             set v -0.1
         } elseif {$t < 3e-3} {
@@ -183,7 +188,13 @@ proc comparator_run {on off tau} {
             set share [expr {min(1.0, max(0.0, ($t - $event) / 2e-6 + 0.5))}]
             set state [expr {$state + ($next - $state) * $share}]
         }
-        lappend gate [expr {2.0 * (1.0 - $state)}]
+        if {$start ne {} && $step == 0} {
+            lappend gate -1e-6
+        } elseif {$start ne {} && $step == 1} {
+            lappend gate $out
+        } else {
+            lappend gate [expr {$out * (1.0 - $state)}]
+        }
         lappend iout [expr {0.5e-6 - 0.2e-6 * $state}]
         lappend ianode [expr {0.1e-6 * $state}]
     }
@@ -204,10 +215,76 @@ test fit-comparator-negative "a negative turn-off trip keeps its sign" -body {
     dict get [rounded [fit::comparator {*}[comparator_run 0.08 -0.006 2e-6]]] trip_off
 } -result -0.006
 
+test fit-comparator-ramped "a ramped buffer gives the start level, not the early flip" -body {
+    rounded [fit::comparator {*}[comparator_run 0.08 0.002 4e-6 1.1]]
+} -result [dict create v_start 1.1 trip_on 0.08 trip_off 0.002 tau_on 4e-06 tau_off 4e-06 \
+               iq_off 5e-07 ia_off 0 iq_on 3e-07 ia_on 1e-07]
+
 test fit-comparator-stuck "a gate that never falls fails" -body {
     lassign [comparator_run 0.08 0.002 4e-6] data schedule
     dict set data gate [lmap value [dict get $data gate] {expr {2.0}}]
     fit::comparator $data $schedule
-} -returnCodes error -match glob -result "gate has no rise crossing of out/2 between 0 and 0.001 s"
+} -returnCodes error -result "gate is above out/2 when out reaches 0.3 V at 0 s"
+
+test fit-comparator-ramped-stuck "a gate held low once out is up fails" -body {
+    lassign [comparator_run 0.08 0.002 4e-6 1.1] data schedule
+    set gate [dict get $data gate]
+    dict set data gate [concat [lrange $gate 0 1] [lrepeat [expr {[llength $gate] - 2}] 0.0]]
+    fit::comparator $data $schedule
+} -returnCodes error \
+  -result "gate has no rise crossing of out/2 between 0 and 0.001 s with out above 0.3 V"
+
+# ------------------------------------------------------------------------------
+# Start of the gate drive
+# ------------------------------------------------------------------------------
+# Out ramps from 0 V at 2.75 V/ms. The gate flips about out/2 at 2 mV of out,
+# is held at 0 V from 20 mV, then follows out from the levels that the case
+# generator lists. The failing cases reshape the gate of fit_start.
+
+proc start_case {name {from 0} {to 1.2e-3}} {
+    fit::start_level [testing::load $name {vout gate}] $from $to
+}
+
+# fit_start with the gate at 0 V, or at out, where out is at or above level
+proc start_reshaped {level share} {
+    set data [testing::load fit_start {vout gate}]
+    dict set data gate [lmap out [dict get $data vout] gate [dict get $data gate] {
+        expr {$out >= $level ? $share * $out : $gate}
+    }]
+    fit::start_level $data 0 1.2e-3
+}
+
+test fit-start-known "the drive starts at 1.1 V of out" -body {
+    start_case fit_start
+} -match within -result {1.1 1e-6}
+
+test fit-start-chatter "first of three crossings, rising at 1.3 V" -body {
+    start_case fit_start_chatter
+} -match within -result {1.3 1e-6}
+
+test fit-start-window "a window that opens after the first rise finds the second" -body {
+    start_case fit_start_chatter 0.55e-3
+} -match within -result {1.6 1e-6}
+
+test fit-start-stuck "a gate that stays low once out is up fails" -body {
+    start_reshaped 0.02 0.0
+} -returnCodes error \
+  -result "gate has no rise crossing of out/2 between 0 and 0.0012 s with out above 0.3 V"
+
+test fit-start-low "a gate that follows out from 0.1 V fails" -body {
+    start_reshaped 0.1 1.0
+} -returnCodes error -result "gate is above out/2 when out reaches 0.3 V at 0.0003 s"
+
+test fit-start-short "a window in which out stays low fails" -body {
+    start_case fit_start 0 0.1e-3
+} -returnCodes error -result "out stays below 0.3 V between 0 and 0.0001 s"
+
+test fit-start-garbled "a field that is not a number fails" -body {
+    start_case fit_start_garbled
+} -returnCodes error -match glob -result "*line 9: 'nan' is not a number"
+
+test fit-start-missing "a file without a gate column fails" -body {
+    fit::start_level [testing::load fit_start {vout}] 0 1.2e-3
+} -returnCodes error -result {key "gate" not known in dictionary}
 
 cleanupTests

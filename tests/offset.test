@@ -72,6 +72,26 @@ test offset-narrow "a ramp starting above the turn-off trip is refused" -body {
 } -returnCodes error -result "vdiff runs from 0 to 50 mV, not beyond both trips (20 and -8 mV)"
 
 # ------------------------------------------------------------------------------
+# Ramps from rest
+# ------------------------------------------------------------------------------
+# The bench's stimulus, from 300 mV below out to 500 mV above it and held
+# there. The gate turns on at 351 mV and off at 4 mV.
+
+test offset-rest-turnon "a high turn-on trip on the long rising ramp" -body {
+    dict get [wave::trips [testing::load offset_rest $columns]] figures turnon_mv
+} -match within -result {351 1e-4}
+
+test offset-rest-offset "turn-off trip after the hold at the top" -body {
+    dict get [wave::trips [testing::load offset_rest $columns]] figures offset_mv
+} -match within -result {4 1e-4}
+
+test offset-rest-high "a turn-on trip above the ramp is refused" -body {
+    set data [testing::load offset_rest $columns]
+    dict set data gate [dict get $data vout]
+    wave::trips $data
+} -returnCodes error -result "gate does not cross vout/2 in the rising part"
+
+# ------------------------------------------------------------------------------
 # Script
 # ------------------------------------------------------------------------------
 

@@ -81,4 +81,33 @@ test samples-4.7 {a sense other than max or min fails} -body {
     samples::tally offset_mv -5 $runs mean
 } -returnCodes error -result {sense mean is neither max nor min}
 
+# rectify logs: one run fires twice, the other once and late
+set fired [file join $cases samples_fired.log]
+set late [file join $cases samples_late.log]
+
+test samples-5.1 {a run with one turn-on is under two, in either order} -body {
+    lmap paths [list [list $fired $late] [list $late $fired]] {
+        set result [samples::tally pulses 2 $paths min]
+        list [dict get $result worst] [dict get $result best] [dict get $result over]
+    }
+} -result {{1 2 1} {1 2 1}}
+
+test samples-5.2 {the lowest forward share is the worst, in either order} -body {
+    lmap paths [list [list $fired $late] [list $late $fired]] {
+        set result [samples::tally forward_on_pct 95 $paths min]
+        list [dict get $result worst] [dict get $result best] [dict get $result over]
+    }
+} -result {{93.5 99.2 1} {93.5 99.2 1}}
+
+test samples-5.3 {two turn-ons are neither over nor under two} -body {
+    list [exec tclsh [file join $root measure samples.tcl] -max 2 pulses $fired $fired] \
+        [exec tclsh [file join $root measure samples.tcl] -min 2 pulses $fired $fired]
+} -result {{pulses: 2 runs, worst 2, best 2, 0 over 2} {pulses: 2 runs, worst 2, best 2, 0 under 2}}
+
+test samples-5.4 {a log without the forward share fails the tally} -body {
+    catch {exec tclsh [file join $root measure samples.tcl] -min 95 forward_on_pct \
+        $fired [lindex $runs 0]} output
+    set output
+} -match glob -result "forward_on_pct: 1 runs, worst 99.2, best 99.2, 0 under 95\nError: *samples_run1.log prints no forward_on_pct\nchild process exited abnormally"
+
 cleanupTests

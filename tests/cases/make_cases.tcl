@@ -301,3 +301,107 @@ dict for {name shape} $cases::loss {
 }
 write_case loss_garbled $header \
     [garble [lrange [loss_lines [dict get $cases::loss loss_base] $names] 0 3] 2 8 1.2.3]
+
+# ------------------------------------------------------------------------------
+# Gate drive start
+# ------------------------------------------------------------------------------
+# Out ramps from 0 to 2.75 V over 1 ms and is then held. The gate starts 1 uV
+# below zero, follows out to 1.8 mV and is pulled to 0 V by 20 mV, as the
+# driver's hold does. It then toggles between 0 V and out over 2 us edges
+# centred where out passes each of the listed levels, so every crossing of
+# out/2 lies on a sample at exactly that level. Times are in ms.
+
+# Short rows, since the case files share a size budget
+proc short_row {values} {
+    join [lmap value $values {format %.7g $value}] " "
+}
+
+proc start_lines {levels} {
+    set slope 2.75
+    set edge 0.002
+    set out [list {0 0} [list 1.0 $slope] [list 1.2 $slope]]
+    set early [list {0 -1e-6} [list [expr {2e-3 / $slope}] 1.8e-3] [list [expr {20e-3 / $slope}] 0]]
+
+    set toggle {}
+    set share 0.0
+    set times [uniform 0.0 1.2 0.3]
+    foreach level $levels {
+        set center [expr {$level / $slope}]
+        set target [expr {1.0 - $share}]
+        lappend toggle [list [expr {$center - $edge / 2}] $share] [list [expr {$center + $edge / 2}] $target]
+        lappend times $center
+        set share $target
+    }
+    if {![llength $toggle]} {
+        set toggle {{0 0.0}}
+    }
+    foreach point [concat $out $early $toggle] {
+        lappend times [lindex $point 0]
+    }
+
+    set lines {}
+    foreach time [grid 0.0 1.2 $times] {
+        set vout [pwl $out $time]
+        set follow [pwl $toggle $time]
+        set gate [expr {[pwl $early $time] * (1.0 - $follow) + $vout * $follow}]
+        lappend lines [short_row [list [expr {1e-3 * $time}] $vout $gate]]
+    }
+    return $lines
+}
+
+set header "time vout gate"
+write_case fit_start $header [start_lines {1.1}]
+write_case fit_start_chatter $header [start_lines {1.3 1.45 1.6}]
+write_case fit_start_garbled $header [garble [lrange [start_lines {1.1}] 0 9] 6 2 nan]
+
+# ------------------------------------------------------------------------------
+# Rectifier periods with exact charges
+# ------------------------------------------------------------------------------
+
+# A first half wave of {ms uA V} rows of time, iin and gate at vin = 2 V, out
+# = 2 V and iout = 70 uA, then the same half wave 1 ms later with vin and iin
+# negated. Rows are written short to keep the cases small.
+proc mirrored_lines {rows} {
+    set lines {}
+    foreach {shift sign} {0.0 1.0 1e-3 -1.0} {
+        foreach row $rows {
+            lassign $row ms microamps volts
+            lappend lines [format "%g %g %g 2 7e-05 %g 0.002 1" [expr {$shift + 1e-3 * $ms}] \
+                               [expr {2.0 * $sign}] [expr {1e-6 * $microamps * $sign + 0.0}] $volts]
+        }
+    }
+    return $lines
+}
+
+proc half_wave {gates} {
+    lmap row {{0 -100} {0.1 -60} {0.1 -60} {0.25 0} {0.5 200} {0.5 200} {0.75 200} {0.75 200} {1 0}} \
+         gate $gates {
+        list {*}$row $gate
+    }
+}
+
+set header "time vin iin vout iout gate period periods"
+write_case rectify_late $header [mirrored_lines [half_wave {0 0 2 2 2 0 0 0 0}]]
+write_case rectify_on $header [mirrored_lines [half_wave {0 0 0 0 0 0 0 0 0}]]
+
+# ------------------------------------------------------------------------------
+# Comparator ramps from rest
+# ------------------------------------------------------------------------------
+# The offset bench's stimulus: 300 mV below out at rest, 30 V/s from 30 to
+# 468 mV, 0.5 ms at 500 mV, then 30 V/s from 40 to -38 mV. The gate turns
+# on at 351 mV and off at 4 mV. Times in ms, vdiff in mV.
+
+set rest {
+    end   19.2
+    step  19.2
+    edge  0.02
+    low   0.0
+    start high
+    lead  {}
+    vdiff {{0 -300} {1 -300} {1.2 30} {15.8 468} {15.85 500} {16.35 500}
+           {16.5 40} {19.1 -38} {19.2 -38}}
+    out   {{0 2.75} {19.2 2.75}}
+}
+set lines [offset_lines [dict merge $rest {edges {11.9 17.7}}]]
+write_case offset_rest "time vdiff gate vout" \
+    [lmap line $lines {short_row [regexp -all -inline {\S+} $line]}]
