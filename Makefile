@@ -81,6 +81,8 @@ sweep: model layout
 #   every corner      1, 2.05 and 5 kOhm sources at both locked points
 #   every corner      1 MOhm load at both amplitudes, and the offset bench
 #   ss_cold, ff_hot   50 Hz, 2.75 V behind 5 kOhm into 20 kOhm
+# and the nominal circuit at 50 Hz behind 5 kOhm at both locked points and
+# every corner, where the anode moves most at each switch edge.
 # `make mismatch-tally` reads their logs again into build/mismatch/summary.txt.
 # Every point driven from a source must turn the switch on exactly twice a
 # period, carry 95 % of its forward charge through the switch channel and
@@ -96,6 +98,7 @@ GUARD    = $(SIGNOFF) sim $(CONFIG) rectify --samples 30 --seed 0
 points.source = amp=2.75,rload=20000 amp=2.0,rload=50000
 points.light  = amp=2.75,rload=1e6,periods=8 amp=2.0,rload=1e6,periods=8
 points.slow   = freq=50,rsrc=5000,amp=2.75,rload=20000
+points.far    = freq=50,rsrc=5000,amp=2.75,rload=20000 freq=50,rsrc=5000,amp=2.0,rload=50000
 mismatch.corners = tt ss_cold ff_hot
 slow.corners     = ss_cold ff_hot
 
@@ -133,21 +136,26 @@ mismatch: model layout
 	  $(GUARD) --corner $$corner $(point_args) \
 	    --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
 	done; done
+	-for corner in $(mismatch.corners); do for point in $(points.far); do \
+	  tag=nominal.$(point_tag); \
+	  $(SIGNOFF) sim $(CONFIG) rectify --samples 0 --corner $$corner $(point_args) \
+	    --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
+	done; done
 	$(MAKE) mismatch-tally
 
 # tally LIMIT-OPTION NAME FOLDER: one line of samples.tcl into the summary;
 # guard fails the target when a run is beyond the limit, tally only when a
 # run prints no figure
-tally = out=$$($(TCLSH) measure/samples.tcl $(1) $(2) $(3)/*_sample_*/post.log) || status=1; \
+tally = out=$$($(TCLSH) measure/samples.tcl $(1) $(2) $(3)/$(or $(4),*_sample_*)/post.log) || status=1; \
 	echo "$$out" >> $(MISMATCH)/summary.txt
-guard = $(tally); case "$$out" in *" 0 over "*|*" 0 under "*) ;; *) status=1 ;; esac
+guard = $(call tally,$(1),$(2),$(3),$(4)); case "$$out" in *" 0 over "*|*" 0 under "*) ;; *) status=1 ;; esac
 
 # guards of a point driven from a source, FOLDER
-source_guards = $(call guard,-max 2,pulses,$(1)); \
-	$(call guard,-min 2,pulses,$(1)); \
-	$(call guard,-min 95,forward_on_pct,$(1)); \
-	$(call guard,-min 75,efficiency_pct,$(1)); \
-	$(call tally,-max 5,reverse_pct,$(1))
+source_guards = $(call guard,-max 2,pulses,$(1),$(2)); \
+	$(call guard,-min 2,pulses,$(1),$(2)); \
+	$(call guard,-min 95,forward_on_pct,$(1),$(2)); \
+	$(call guard,-min 75,efficiency_pct,$(1),$(2)); \
+	$(call tally,-max 5,reverse_pct,$(1),$(2))
 
 mismatch-tally:
 	test -f $(MISMATCH)/run.txt
@@ -175,6 +183,11 @@ mismatch-tally:
 	  tag=$(point_tag); dir=$(MISMATCH)/$$tag/spec/rectify; \
 	  echo "== $$tag" >> $(MISMATCH)/summary.txt; \
 	  $(call source_guards,$$dir); \
+	done; done; \
+	for corner in $(mismatch.corners); do for point in $(points.far); do \
+	  tag=nominal.$(point_tag); dir=$(MISMATCH)/$$tag/spec/rectify; \
+	  echo "== $$tag" >> $(MISMATCH)/summary.txt; \
+	  $(call source_guards,$$dir,$${corner}_*); \
 	done; done; cat $(MISMATCH)/summary.txt; exit $$status
 
 # ------------------------------------------------------------------------------

@@ -15,6 +15,7 @@ odiode rectify bench
 .param search_shift = 0
 .param periods = 1
 .param tcoil = 0
+.param tmax  = 1u
 
 * generator, floating behind its source resistance
 * A coil generator has the inductance tcoil * rsrc in series, since its
@@ -48,10 +49,12 @@ vprobe_search probe_search 0 {search_shift}
 rprobe_search probe_search 0 1meg
 vprobe_periods probe_periods 0 {periods}
 rprobe_periods probe_periods 0 1meg
+vprobe_tmax probe_tmax 0 {tmax}
+rprobe_tmax probe_tmax 0 1meg
 
 .control
 set num_threads=1
-save v(inp) v(inn) v(out) v(buf) i(vsense) i(vbuf) v(xdut.gate) v(probe_amp) v(probe_freq) v(probe_shift) v(probe_search) v(probe_periods)
+save v(inp) v(inn) v(out) v(buf) i(vsense) i(vbuf) v(xdut.gate) v(probe_amp) v(probe_freq) v(probe_shift) v(probe_search) v(probe_periods) v(probe_tmax)
 
 * settled buffer
 * Each run presets the buffer, simulates one period and records how far the
@@ -68,6 +71,8 @@ let value = v(probe_shift)[0]
 set shift = $&value
 let value = v(probe_periods)[0]
 set periods = $&value
+let value = v(probe_tmax)[0]
+set tmax = $&value
 let value = 0.78 * $amplitude + v(probe_search)[0]
 set preset = $&value
 let value = 0.04 * $amplitude
@@ -79,7 +84,7 @@ set side = 0
 while $runs < 16
   alterparam vpre = $preset
   reset
-  tran 0.5u $period 0 1u
+  tran 0.5u $period 0 $tmax
   meas tran settle_start find v(buf) at=0
   meas tran settle_end   find v(buf) at=$period
   let change = settle_end - settle_start
@@ -126,7 +131,10 @@ end
 
 * measured run, the last periods after three
 * Steps of 2 us let the solver land the latched comparator in the wrong
-* state across a switch edge, so no step is longer than 1 us.
+* state across a switch edge, so no step is longer than tmax, 1 us unless a
+* run sets it. Behind a coil a step of 0.4 us, and even of 0.1 us, across a
+* turn-on can land the converter with both terminals at one level, so coil
+* runs want steps of at most 0.05 us (failure note 19).
 * A nonzero shift moves the preset off the settled value, to show how little
 * the figures depend on it.
 let value = $preset + $shift
@@ -137,7 +145,7 @@ let value = (3 + $periods) * $period
 set stop = $&value
 let value = 3 * $period - 20u
 set start = $&value
-tran 0.5u $stop $start 1u
+tran 0.5u $stop $start $tmax
 echo "measured run preset at $preset V"
 let vin  = v(inp) - v(inn)
 let iin  = i(vsense)

@@ -553,12 +553,111 @@ at ff_hot, all below the 150 mV of the offset ramp, and turn-off trips of
 -0.76 to +3.70 mV, -1.43 to +3.13 mV and +0.14 to +4.55 mV, with 5, 7 and 0
 samples below zero.
 
-4. Not checked
+4. Findings on the drawn landing
+================================
+
+The review of the drawn and extracted rectifier found the faults in the
+following table. RV7, RV9, RV10 and RV11 belong to later work and are not
+listed yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 22 36
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - RV5
+     - The window between re-firing and reverse charge was thin: at ff_hot,
+       2.75 V, 50 Hz behind 5 kOhm a +2 mV trip shift gave four turn-ons a
+       half wave, and with the generator as a coil the switch turned on 3
+       to 20 times a period.
+     - major
+     - Open. A comparator with minimum on and off times and a turn-on trip
+       of 146 to 202 mV was designed, drawn and run (failure notes 17 to
+       22) and is kept on branch dwell-latch; it is not landed, because its
+       extracted runs broke met rows.
+     - The coil is the rectify bench with an inductance of tcoil times the
+       source resistance; 32 us (32 mH behind 1 kOhm) gives 3 and 6
+       turn-ons a period at ss_cold and ff_hot with the landed comparator.
+       The mismatch guards at 50 Hz behind 5 kOhm and the nominal 50 Hz
+       runs are in ``make mismatch`` but were not run. Both stand in the
+       pending list.
+   * - RV6
+     - ``make sim CORNER=tt`` failed as the first command in a fresh clone,
+       because the bench targets did not build the layout and model.
+     - major
+     - Every bench target depends on ``layout`` and ``model``.
+     - ``make sim CORNER=tt`` as the first command in a fresh clone with an
+       empty HOME prints the rectify figures (run with the Makefile of
+       commit ed4aecf).
+   * - RV8
+     - The model's start threshold was fitted as 1.7e-18 V, from a sign
+       flip of gate less out/2 at about 1 ns.
+     - minor
+     - The fit takes the start only once out is above 0.3 V.
+     - Fit tests on a ramped out (``tests/fit.test``, fit-start and
+       fit-comparator-ramped cases); the model bench at tt gives
+       v_start_v = 1.099 V (``signoff sim signoff/odiode.toml model
+       --corner tt`` on the tree of commit ed4aecf).
+
+5. Findings on the plan's section 8
+===================================
+
+The review of the plan's answer to RV5 found the faults in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 8 22 36
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - RS1
+     - A latch that only forbids a second turn-on turns an early opening
+       after turn-on into a lost half wave.
+     - critical
+     - The dwell-latch design has no such latch: its minimum on time lets
+       the current build before the turn-off trip is judged. Not landed
+       (RV5).
+     - The forward charge carried while the gate is low is a rectify
+       figure (forward_on_pct) with tcltest cases, and ``make mismatch``
+       guards it at 95 %. Not run on a landed fix.
+   * - RS2
+     - A coil starts each turn-on from zero current, below any positive
+       turn-off trip.
+     - major
+     - Minimum on time of 48 to 73 us in the dwell-latch design. Not landed.
+     - Coil runs, failure note 17.
+   * - RS3
+     - The anode level cannot re-arm the comparator, because the coil rings
+       it.
+     - major
+     - No re-arm from the anode in the dwell-latch design: a minimum off
+       time of 78 to 118 us, reset while the switch is on. Not landed.
+     - Coil runs, failure note 17.
+   * - RS4
+     - The offset bench and the model's trip fit started where a latched
+       comparator can rest in either state.
+     - minor
+     - Every ramp starts from a defined state: the anode rests 300 mV below
+       out with cmp and gate set off, and the top is held 0.5 ms before the
+       falling ramp, which now reaches 500 mV.
+     - The offset rows at every corner and the model rows in CI; tcltest
+       offset-rest cases.
+
+6. Not checked
 ==============
 
 The reviewers did not check the coil's inductive kick at turn-off, the delay
 at ss, -20 C in detail or the model's error. The model's error is now the
 row model_agreement and its companions of the sign-off, and the delay at
-ss_cold is the DR7 figure; the inductive kick was not simulated. Wire resistance is not extracted, so
+ss_cold is the DR7 figure; the inductive kick is simulated with the coil
+of RV5 and is not yet handled. Wire resistance is not extracted, so
 the drawn converter, switch and their straps are simulated with their
 capacitance only.

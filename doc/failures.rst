@@ -271,3 +271,124 @@ period. A larger pair with its ratio and sink current set again is the next
 step; it is not drawn, so the guard stays in the pending list with its best
 figure, 7.88 % in one run of 180, and the comparator keeps its 8.25 um
 fingers.
+
+17. Repeated turn-ons behind a coil
+===================================
+
+With the generator modelled as a coil (32 mH behind 1 kOhm, the rectify
+bench with ``--at tcoil=32e-6``), the drawn comparator of commit 2fd3323 at
+2.75 V and 20 kOhm turned the switch on 3 times a period at ss_cold and 6
+times at ff_hot, and 2 at tt; 100 mH behind 1 kOhm gave 5 at tt (``signoff
+sim signoff/odiode.toml rectify --corner C --at amp=2.75 --at rload=20000
+--at tcoil=...``, steps of at most 1 us, with the bench of commit ed4aecf).
+At turn-on the coil's current starts from zero, so the switch drop stays
+below the turn-off trip and the switch opened again 4 to 9 us after each
+turn-on; the current that the coil had built by then kicked the anode above
+the turn-on trip at once. At each turn-off the same kick fired it again.
+A comparator that keeps each state for a minimum time, 48 to 73 us on and
+78 to 118 us off (ff_hot to ss_cold, dwell bench of the scratch schematic),
+lets the coil's current build before the turn-off trip is judged and
+ignores the ring after turn-off; both times run out by themselves, so at DC
+the switch follows the comparator's decision. It was drawn but not landed
+(notes 18 to 22), so the IP's comparator still fires several times behind a
+coil.
+
+18. A dwell latch left halfway
+==============================
+
+The first dwell latch was a C-element of the decision and a timer output,
+with a weak keeper. In the dwell bench at tt a decision that flipped while
+the timer blocked shared the charge of the stack's middle node onto the
+latch and turned the switch on after 4.7 us of a 105 us minimum off time.
+With the timer input next to the latch node, the slow timer ramp at the
+PMOS stack then left the latch at 1.17 V, and with a stronger stack a fast
+decision edge coupled into it in one time step, so that behind a coil at tt
+the switch opened 10 us after turn-on (scratch runs of the schematic
+comparator). The latch is now two static NAND gates, and each timer output
+is squared by a long inverter and two short ones. A second fault was met in
+the whole rectifier at tt, 2.75 V, 1 MOhm: at turn-off the reset refilled
+the on timer within a nanosecond, which released the reset before the
+latch had flipped, and the latch rested at 1.08 V with the switch on while
+3 mA flowed back into the generator. The two timer pull-ups are now long
+(l = 4 um), so a set or reset stays asserted about 0.1 us, far longer than
+the latch takes to flip.
+
+19. A coil run landing the converter in a false state
+=====================================================
+
+Behind the coil at ff_hot, 2.75 V, 20 kOhm, the solver took one step of
+0.38 us across a turn-on and landed with both generator terminals at
+0.89 V, the converter's PMOS pair both conducting and the buffer driving
+1.8 mA back into the coil. The same run with steps of at most 0.1 us turned
+on twice a period with 99.95 % of the forward charge through the channel,
+but after the dwell timers' pull-ups were lengthened (failure note 18) it
+landed there again at 0.1 us, and gave two turn-ons and 99.89 % at 0.05 us.
+This is a step across a latch edge, as in failure note 12, made worse by
+the coil, whose current leaves the terminals' common level free at that
+instant. The coil runs take steps of at most 0.05 us (``tmax``).
+
+20. A turn-on lost across a 0.4 us step
+=======================================
+
+With the dwell latch, the rectify bench at ff_hot, 2.75 V, 200 kOhm gave no
+figure: in one of the eight measured periods the solver stepped 0.39 us
+across a turn-on and ended the step with the latch at 1.08 V, so the switch
+opened again after 1 us and fired a third time, and an earlier settling run
+that did the same left the preset search with a false bracket (scratch run
+of the schematic comparator with the drawn other blocks). With steps of at
+most 0.5 us or 0.25 us the same point gives two turn-ons a period and
+88.7 % efficiency. The rectify bench takes its longest step as the
+parameter tmax, which stays 1 us for the landed comparator.
+
+21. Turn-off trip less three sigma below zero (open)
+====================================================
+
+The turn-off trip must stay above zero over the mismatch spread, so that no
+part lets the current reverse at light load, while k times it, the anode
+jump after turn-off at 5 kOhm (k about 31 at ff_hot), must stay below the
+turn-on trip. The trip sigma is 1.2 mV at tt and 1.6 mV at ss_cold and
+ff_hot, and the trip itself rises from ss_cold to ff_hot by a factor of
+about 1.7, so no width ratio of the input pair meets both ends. Three pair
+ratios were run with 30 fixed-seed samples of the offset bench:
+
+- 33/36 (the drawing of commit 4900efa, ``make mismatch`` on commit
+  6eef717): trips of -0.76 to +3.70 mV at tt, -1.43 to +3.13 mV at
+  ss_cold and +0.14 to +4.55 mV at ff_hot, with 5, 7 and 0 samples below
+  zero.
+- 31.5/36 (the dwell-latch comparator, scratch runs of the schematic): mean
+  less three sigma -0.53 mV at tt, -1.35 mV at ss_cold (mean 3.30, sigma
+  1.55) and +0.97 mV at ff_hot (mean 5.82, sigma 1.62).
+- 30/36 (scratch copy): +0.82 mV at ss_cold (mean 5.52, sigma 1.57), but
+  at ff_hot the mean rose to 9.15 mV (29 samples), which puts the anode
+  jump at 5 kOhm near 280 mV, above the turn-on trip, and one sample did
+  not turn off on the falling ramp at all.
+
+The dwell-latch drawing kept 31.5/36. Its own 30 extracted samples at tt
+met the margin, which the schematic did not, but ss_cold was not run
+extracted. The target stays in the pending list with its best figure,
+-1.35 mV at ss_cold. A smaller spread needs a larger input pair and sinks,
+which the block's area of 3,119 um2 does not hold with the dwell latch
+beside them.
+
+22. The drawn dwell latch breaking met rows (withdrawn)
+=======================================================
+
+The dwell-latch comparator of notes 17 to 21 was drawn (3,111.8 um2, DRC
+and LVS clean in the block and top configurations) and its extracted blocks
+were run through every row of the rectifier (``signoff run
+signoff/odiode.toml --only spec`` on the work tree of branch dwell-latch,
+commit 725d18e). Of 30 row items 18 passed, and these failed, all of which
+had held with the schematic comparator and the other blocks drawn:
+
+- idle_current_on_state: 92.5 uA at tt, 85 C, 1.6 V, where the switch,
+  forced on, stayed on at idle;
+- efficiency_low_amplitude and the other rows at ss_cold, 2.0 V, 50 kOhm,
+  and light_load_reverse at ss_cold, 2.0 V, 200 kOhm, which printed no
+  figure because out drifted over the measured period;
+- the coil rows at tt, which printed no figure for the same reason.
+
+The settling search takes one period from each preset, and with the latch
+that period differs from the settled ones, while the forced-on idle state
+points at an operating point that the latch holds. These need more than
+one design pass, so the comparator of commit 4900efa stays in the IP and
+the dwell latch is kept, with its drawing, on branch dwell-latch.

@@ -9,7 +9,13 @@ active diode is a PMOS pass switch driven by a common-gate comparator, an
 inverter gate driver and a beta-multiplier bias, all supplied from the buffer.
 The switch gate rests low while the buffer is empty, so the rectifier starts
 from cold through the switch channel with no start-up circuit in the power
-path.
+path. The comparator decides by its hysteresis alone, so it does not yet
+handle a generator with a coil's inductance: the coil's current starts from
+zero at each turn-on and kicks the anode at each turn-off, and with 32 mH
+behind 1 kOhm the switch turns on 3 times a period at ss_cold and 6 times at
+ff_hot (failure note 17). A comparator that keeps each state for a minimum
+time was designed and drawn for this, but its extracted runs broke rows that
+this one meets, so it is not part of the IP (failure note 22).
 
 ```
             converter                          pass switch
@@ -137,6 +143,9 @@ and prints efficiency and reverse charge:
 
     make sim CORNER=tt
 
+No set-up step comes first, also in a fresh clone: every bench target builds
+the layout and the model that it simulates.
+
 The layout is drawn, checked and extracted, and the whole drawn rectifier is
 rerun at tt, by:
 
@@ -167,17 +176,21 @@ model, then run `signoff run` on every configuration in `signoff/`:
     make test
 
 The design review's guards run 30 fixed-seed mismatch samples of the
-extracted blocks at every corner: 1, 2.05 and 5 kOhm sources at both locked
-points, a 1 MOhm load at both amplitudes and the offset bench, tallied
-against two turn-ons a period, 5 % reverse charge, the rows' 75 % efficiency
-and the offset ramp's 150 mV into `build/mismatch/summary.txt` (about an hour
-on 8 cores, not part of CI; `make mismatch-tally` reads the runs again):
+extracted blocks at every corner (1, 2.05 and 5 kOhm sources at both locked
+points, a 1 MOhm load at both amplitudes and the offset bench) and at
+ss_cold and ff_hot at 50 Hz behind 5 kOhm, and the nominal circuit at 50 Hz
+behind 5 kOhm at every corner and both locked points. They are tallied
+against exactly two turn-ons a period, 95 % of the forward charge carried
+while the gate is low, 5 % reverse charge at 1 MOhm, the rows' 75 %
+efficiency and the offset ramp's 500 mV into `build/mismatch/summary.txt`
+(about an hour and a half on 8 cores, not part of CI; `make mismatch-tally`
+reads the runs again):
 
     make mismatch
 
 The review's runs at the crossings of the specification's ranges beyond the
-locked corners (slow and hot, fast and cold at 1.6 V, slow and cold at
-3.3 V, and passives against transistors) use the scratch configuration
+locked corners (slow and hot, fast and cold at 1.6 V, fast and hot at
+1.6 V, slow and cold at 3.3 V, and passives against transistors) use the scratch configuration
 `benches/crossings.toml` (about a quarter of an hour, not part of CI):
 
     make crossings
