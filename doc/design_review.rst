@@ -352,6 +352,35 @@ benches/crossings.toml rectify --corner ss_hot --samples 0 --at rsrc=5000``
 at both locked points) gives two turn-ons a period, 94.63 % at 2.75 V and
 94.34 % at 2.0 V.
 
+The fast, 85 C, 1.6 V crossing (ff_hot_low, added for RV5) ran on commit
+884bba0 with the same benches (the commands of ``make crossings`` for that
+corner alone). The turn-on trip is 119.8 mV and the turn-off trip +4.26 mV,
+the cold start takes 1.29 ms, the quiescent current is 0.883 uA from the
+buffer ramp and from the forced on state alike, so the switch lets go, and
+both locked rectify points turn the switch on twice a period at 95.45 %
+(2.75 V) and 94.47 % (2.0 V) with 99.95 and 99.78 % of the forward charge
+carried while the gate is low.
+
+The nominal rectifier at 50 Hz behind 5 kOhm (``signoff sim
+signoff/odiode.toml rectify --samples 0 --corner C --at freq=50 --at
+rsrc=5000 --at amp=A --at rload=R``, the nominal runs of ``make mismatch``,
+on commit 884bba0) turns the switch on twice a period at every corner and
+both locked points, with 99.82 to 99.99 % of the forward charge carried
+while the gate is low and 94.45 to 95.66 % efficiency. The buffer settles at
+1.47 V at 2.0 V and 50 kOhm there, below the specification's range, because
+the source is five times the locked one.
+
+With 30 fixed-seed mismatch samples at 50 Hz behind 5 kOhm, 2.75 V, 20 kOhm
+(``signoff sim signoff/odiode.toml rectify --samples 30 --seed 0 --corner C
+--at freq=50 --at rsrc=5000 --at amp=2.75 --at rload=20000``, the 50 Hz
+guard of ``make mismatch``, on commit 884bba0), every sample at ss_cold
+turns the switch on twice a period with 99.977 % or more of the forward
+charge carried while the gate is low. At ff_hot sample 6 turns it on four
+times a period, which is RV5's failing case, and the other 29 twice; every
+sample carries 99.927 % or more of the forward charge while the gate is
+low, and the efficiency runs from 94.80 to 95.49 %. That guard stays in the
+pending list.
+
 The rectify bench ran with 30 fixed-seed mismatch samples of the extracted
 blocks at each corner (``make mismatch`` on commit 6eef717, whose circuits
 are those of 4900efa, tallied by ``make mismatch-tally``; ``signoff sim
@@ -582,9 +611,9 @@ listed yet.
      - The coil is the rectify bench with an inductance of tcoil times the
        source resistance; 32 us (32 mH behind 1 kOhm) gives 3 and 6
        turn-ons a period at ss_cold and ff_hot with the landed comparator.
-       The mismatch guards at 50 Hz behind 5 kOhm and the nominal 50 Hz
-       runs are in ``make mismatch`` but were not run. Both stand in the
-       pending list.
+       At 50 Hz behind 5 kOhm the nominal circuit turns on twice a period
+       at every corner and both points, and 1 of 30 mismatch samples at
+       ff_hot four times (section 3). Both stand in the pending list.
    * - RV6
      - ``make sim CORNER=tt`` failed as the first command in a fresh clone,
        because the bench targets did not build the layout and model.
@@ -627,7 +656,8 @@ table.
        (RV5).
      - The forward charge carried while the gate is low is a rectify
        figure (forward_on_pct) with tcltest cases, and ``make mismatch``
-       guards it at 95 %. Not run on a landed fix.
+       guards it at 95 %. At 50 Hz behind 5 kOhm every nominal run and
+       every one of 60 mismatch samples carries 99.8 % or more (section 3).
    * - RS2
      - A coil starts each turn-on from zero current, below any positive
        turn-off trip.

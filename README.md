@@ -113,12 +113,15 @@ string left out (which moves the model's fitted turn-off trip to -5.2 mV and
 fails model_turnoff_trip) in the rectifier, and a contact row left out of the
 pass switch in the blocks; the top level has none. Only a last line of
 SIGNOFF PASS is signed off. `signoff/pending`, which `make test` prints after
-the three runs, holds one item of the project's own, a guard of the design
-review that is not met: under 30-sample mismatch of the extracted blocks,
-one run of 180 at a 1 MOhm load (ss_cold, 2.75 V) returns 7.88 % of its
-forward charge against 5 % (design review, section 3, and failure note 16).
-Up to a 5 kOhm source every one of 540 mismatch runs turns the switch on
-twice a period. This IP has no logic, so it has no logic bench, flow or logic
+the three runs, holds items of the project's own that are not met or not
+built. Under 30-sample mismatch of the extracted blocks, one run of 180 at
+a 1 MOhm load (ss_cold, 2.75 V) returns 7.88 % of its forward charge
+against 5 % (design review, section 3, and failure note 16), while up to a
+5 kOhm source every one of 540 mismatch runs turns the switch on twice a
+period. The comparator does not hold a coil source (failure notes 17 and
+22), its turn-off trip less three sigma is not above zero at every corner
+(failure note 21), and the 50 Hz mismatch guards are listed there with
+their state. This IP has no logic, so it has no logic bench, flow or logic
 fault.
 
 ## 2 Layout
