@@ -3,6 +3,12 @@ odiode rectify bench
 * rectify.sp   Settled rectification at one amplitude and load
 * ==============================================================================
 
+* The dwell latch holds its state on nodes of a few fF. At the default
+* truncation-error factor of 7 the step control let one 5 ns step flip it
+* with set and reset both idle behind a coil; at 1 it judges every step at
+* the full accuracy (failure note 23).
+.option trtol=1
+
 .include ../cells/odiode.spice
 
 .param amp   = 2.75
@@ -15,7 +21,7 @@ odiode rectify bench
 .param search_shift = 0
 .param periods = 1
 .param tcoil = 0
-.param tmax  = 1u
+.param tmax  = 0.5u
 
 * generator, floating behind its source resistance
 * A coil generator has the inductance tcoil * rsrc in series, since its
@@ -35,8 +41,8 @@ rload  buf 0 {rload}
 
 * Each run starts with the switch off, as at the zero crossing where it
 * starts, because the operating point can pick either state of the
-* comparator.
-.ic v(xdut.gate)={vpre} v(xdut.cmp)={vpre}
+* comparator, or rest its dwell latch halfway between them.
+.ic v(xdut.gate)={vpre} v(xdut.cmp)={vpre} v(xdut.xcmp.state)=0 v(xdut.xcmp.stateb)={vpre}
 
 * stimulus values for the control section
 vprobe_amp  probe_amp  0 {amp}
@@ -131,10 +137,11 @@ end
 
 * measured run, the last periods after three
 * Steps of 2 us let the solver land the latched comparator in the wrong
-* state across a switch edge, so no step is longer than tmax, 1 us unless a
-* run sets it. Behind a coil a step of 0.4 us, and even of 0.1 us, across a
-* turn-on can land the converter with both terminals at one level, so coil
-* runs want steps of at most 0.05 us (failure note 19).
+* state across a switch edge, and with the dwell latch steps of 1 us did so
+* at light load (failure note 20), so no step is longer than 0.5 us. Behind
+* a coil a step of 0.4 us, and even of 0.1 us, across a turn-on can land the
+* converter with both terminals at one level, so the coil runs step by at
+* most 0.05 us (failure note 19).
 * A nonzero shift moves the preset off the settled value, to show how little
 * the figures depend on it.
 let value = $preset + $shift

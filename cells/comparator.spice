@@ -9,18 +9,19 @@
 * ------------------------------------------------------------------------------
 * Each PMOS sits in its own n-well tied to its source. Both drains sit one
 * PMOS threshold below out at the trip, because the gain stage is a PMOS from
-* out, so the trip stays put as the buffer moves. The anode side is 33/36 as
-* wide, which places the turn-off trip 1.3 to 2.8 mV above zero (ss_cold to
-* ff_hot): the switch then opens before the current reverses, also at idle
-* and at light load. The anode jump after turn-off, k times the trip, stays
-* below the turn-on trip for sources up to 5 kOhm over 30 mismatch samples.
-* A narrower anode side lifts the trip and lets 5 kOhm fire again at ff_hot
-* (failure note 16).
+* out, so the trip stays put as the buffer moves. The anode side is 31/36
+* as wide, which places the turn-off trip 4.3 to 7.2 mV above zero (ss_cold
+* to ff_hot, mean of 30 extracted mismatch samples, sigma 1.2 mV), so that
+* mean less three sigma stays above zero at every corner: the switch opens
+* before the current reverses, also at idle and at light load. The anode
+* jump after turn-off, k times the trip, lands inside the minimum off time
+* below (failure note 21).
 
-* 264 um2, anode side, drain is the stage output
-xmpa   sense   common  anode  anode  sky130_fd_pr__pfet_g5v0d10v5  w=33  l=8  nf=4
+* 248 um2, anode side, drain is the stage output
+xmpa   sense   common  anode  anode  sky130_fd_pr__pfet_g5v0d10v5  w=31  l=8  nf=4
 + ad=10.8  as=16.2  pd=38.4  ps=57.6
-* 288 um2, out side, diode; the pair sets an offset sigma of about 1.3 mV
+* 288 um2, out side, diode; the pair and sinks give an offset sigma of
+* 1.2 mV at every corner, extracted
 xmpo   common  common  out    out    sky130_fd_pr__pfet_g5v0d10v5  w=36  l=8  nf=4
 + ad=10.8  as=16.2  pd=38.4  ps=57.6
 
@@ -102,46 +103,18 @@ xmno8b  common8  vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 * ------------------------------------------------------------------------------
 * Hysteresis
 * ------------------------------------------------------------------------------
-* While cmp is high (switch off) twelve more units load the anode side, so the
-* anode must rise until that side carries four times the out-side current.
-* Switching a current here, ahead of the common-gate gain, gives a turn-on trip
-* of 85 to 126 mV (ss_cold to ff_hot) and leaves the turn-off trip alone. With the sinks doubled,
-* fourteen units put the ff_hot turn-on trip past the offset bench's 150 mV
-* ramp in some samples, and ten let a 5 kOhm source fire the switch again.
+* While cmp is high (switch off) a strong sink loads the anode side, so the
+* anode must rise until that side carries it too. Switching a current here,
+* ahead of the common-gate gain, leaves the turn-off trip alone. The turn-on
+* trip is 146 to 202 mV (ss_cold to ff_hot), above the anode jump that a
+* 5 kOhm source gives after turn-off, and it costs no body conduction of the
+* switch; its spread matters little, so one short device serves.
 
 xmhs  sense  cmp  extra  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
-
-xmh1  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmh2  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmh3  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmh4  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmh5  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmh6  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmh7  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmh8  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmh9  extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmh10 extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmh11 extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmh12 extra  vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-
-* the two end fingers of the lower hysteresis row, drain and source on vss
-xmd1  vss    vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmd2  vss    vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
+* about 24 bias units
+xmh   extra  vbn  vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=6  l=2
++ ad=3.5  as=3.5  pd=13.2  ps=13.2
 
 * ------------------------------------------------------------------------------
 * Gain stage
@@ -162,7 +135,7 @@ xmlf  level  rise   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 
 * ------------------------------------------------------------------------------
-* Output inverters
+* Decision inverter
 * ------------------------------------------------------------------------------
 * weak pull-up, so rise moves only once level is well down
 xmi1p  rise  level  out  out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4
@@ -170,9 +143,133 @@ xmi1p  rise  level  out  out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4
 xmi1n  rise  level  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=1
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 
-xmi2p  cmp   rise   out  out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
+* ------------------------------------------------------------------------------
+* Dwell latch
+* ------------------------------------------------------------------------------
+* The switch state follows the decision (rise) only once it has held for its
+* dwell. A coil source starts each turn-on from zero current, so the minimum
+* on time lets that current build before the low turn-off trip is judged; it
+* kicks the anode up at turn-off, and the minimum off time ignores that ring.
+* Both times run out by themselves, so at DC the state always follows the
+* decision. Static NAND gates hold the state, because a C-element with a
+* weak keeper was flipped by the fast decision edges.
+
+xmdip  fall    rise    out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmi2n  cmp   rise   vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
+xmdin  fall    rise    vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+
+* set once the switch has been off for its minimum time
+xmsetpa setn    rise    out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmsetpb setn    offok   out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmsetna setn    rise    setmid vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmsetnb setmid  offok   vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+
+* reset once it has been on for its minimum time
+xmrespa resetn  fall    out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmrespb resetn  ondone  out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmresna resetn  fall    resmid vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmresnb resmid  ondone  vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+
+* state, high while the switch is on
+xmstapa state   setn    out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmstapb state   stateb  out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmstana state   setn    stamid vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmstanb stamid  stateb  vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmstbpa stateb  resetn  out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmstbpb stateb  state   out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmstbna stateb  resetn  stbmid vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmstbnb stbmid  state   vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+
+* output, high while the switch is off
+xmi2p  cmp     state   out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmi2n  cmp     state   vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+
+* ------------------------------------------------------------------------------
+* Dwell timers
+* ------------------------------------------------------------------------------
+* Each timer capacitor is held at out in the other state and run down by one
+* string of eight bias units in series, which the two share because only one
+* runs at a time. A long inverter and then short ones square each ramp.
+* The long pull-ups refill a capacitor in about 0.1 us, so that the set or
+* reset that started it stays asserted until the latch has flipped; with a
+* short one the reset let go within a nanosecond and left the latch halfway.
+* Nothing here draws current at rest.
+
+* minimum on time
+xmwp   onwait  state   out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmwn   onwait  state   tail   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xcw    onwait  vss  sky130_fd_pr__cap_mim_m3_1  w=14  l=14
+
+xmw1p  onlate  onwait  out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmw1n  onlate  onwait  vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmw2p  onhold  onlate  out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmw2n  onhold  onlate  vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmw3p  ondone  onhold  out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmw3n  ondone  onhold  vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+
+* minimum off time
+xmfp   offwait cmp     out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmfn   offwait cmp     tail   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xcf    offwait  vss  sky130_fd_pr__cap_mim_m3_1  w=18  l=18
+
+xmf1p  offlate offwait out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=4
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmf1n  offlate offwait vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=4
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmf2p  offhold offlate out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmf2n  offhold offlate vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmf3p  offok   offhold out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmf3n  offok   offhold vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+
+* shared string
+xmt8   tail  vbn  t7   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmt7   t7    vbn  t6   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmt6   t6    vbn  t5   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmt5   t5    vbn  t4   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmt4   t4    vbn  t3   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmt3   t3    vbn  t2   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmt2   t2    vbn  t1   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmt1   t1    vbn  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 
 .ends comparator

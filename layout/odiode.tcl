@@ -38,12 +38,15 @@ proc instance {cell x y} {
 # Converter and switch on the left. The bias, the driver turned upside down
 # and the comparator stand in a column on the right, the driver shifted so
 # that its out, vbp and out pads face those of the bias across a 3 um gap.
+# The comparator is wider than the column and reaches left under the out
+# riser, which carries no met4 of the comparator below it.
 
 set switch_x 28.0
 set switch_y 20.0
 set column_x 44.0
 set driver_x [expr {$column_x + 15.375}]
 set driver_y 20.08
+set compare_x 38.5
 set compare_y 43.2
 
 instance converter   0.0       0.0
@@ -51,7 +54,7 @@ instance pass_switch $switch_x $switch_y
 instance bias        $column_x 0.0
 instance gate_driver $driver_x $driver_y
 upsidedown
-instance comparator  $column_x $compare_y
+instance comparator  $compare_x $compare_y
 
 # ------------------------------------------------------------------------------
 # anode
@@ -67,8 +70,8 @@ via3 28.2 27.0 29.0 28.0
 rect m4 28.1 26.9 29.1 79.36
 via3 28.2 78.46 29.0 79.26
 rect m3 28.1 78.36 87.4 79.36
-rect m3 85.4 74.86 87.4 79.36
-via2 85.6 75.06 87.2 75.66
+rect m3 85.4 73.01 87.4 79.36
+via2 85.6 73.21 87.2 73.81
 
 # ------------------------------------------------------------------------------
 # out
@@ -88,8 +91,8 @@ via2 62.4 18.3 63.8 18.9
 
 via3 37.6 80.46 38.4 81.26
 rect m3 37.5 80.36 132.5 81.36
-rect m3 130.5 74.86 132.5 81.36
-via2 130.7 75.06 132.3 75.66
+rect m3 130.5 73.01 132.5 81.36
+via2 130.7 73.21 132.3 73.81
 
 # ------------------------------------------------------------------------------
 # vbp between out shields
@@ -104,9 +107,7 @@ rect m2 65.365 16.58 67.185 20.58
 # ------------------------------------------------------------------------------
 
 rect m2 41.0 10.54 44.5 11.54
-rect m2 41.0 10.54 42.0 40.5
-rect m2 41.0 39.5 52.285 40.5
-rect m2 51.285 39.5 52.285 44.2
+rect m2 41.0 10.54 42.0 44.2
 
 # ------------------------------------------------------------------------------
 # gate
@@ -126,8 +127,8 @@ via2 118.16 35.4 118.96 36.0
 
 rect m1 122.0 28.67 123.3 29.67
 via1 122.8 29.02 123.1 29.32
-rect m2 122.7 28.77 137.485 29.57
-rect m2 136.485 28.77 137.485 44.2
+rect m2 122.7 28.77 137.68 29.57
+rect m2 136.68 28.77 137.68 44.2
 
 # ------------------------------------------------------------------------------
 # vss
