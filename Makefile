@@ -111,26 +111,13 @@ point_tag = $$corner.$$(echo $$point | tr , .)
 point_args = $$(echo $$point | sed 's/^/--at /; s/,/ --at /g')
 
 # A run that exits with an error does not stop the others, because the
-# tally fails on every figure that a run left out.
+# tally fails on every figure that a run left out. The runs that the pending
+# list waits for come first: 50 Hz, then 1 MOhm.
 mismatch: model layout
 	rm -rf $(MISMATCH)
 	@mkdir -p $(MISMATCH)
 	printf '%s\n' 'command: make mismatch' "commit: $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD || echo -dirty)" \
 	  "date: $$(date -u +%Y-%m-%d)" > $(MISMATCH)/run.txt
-	-for corner in $(mismatch.corners); do \
-	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30 --seed 0 \
-	    --out $(MISMATCH)/offset_$$corner > $(MISMATCH)/offset_$$corner.log 2>&1; \
-	  for rsrc in 1000 2050 5000; do for point in $(points.source); do \
-	    tag=$(point_tag).rsrc=$$rsrc; \
-	    $(GUARD) --corner $$corner $(point_args) --at rsrc=$$rsrc \
-	      --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
-	  done; done; \
-	  for point in $(points.light); do \
-	    tag=$(point_tag); \
-	    $(GUARD) --corner $$corner $(point_args) \
-	      --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
-	  done; \
-	done
 	-for corner in $(slow.corners); do for point in $(points.slow); do \
 	  tag=$(point_tag); \
 	  $(GUARD) --corner $$corner $(point_args) \
@@ -141,6 +128,22 @@ mismatch: model layout
 	  $(SIGNOFF) sim $(CONFIG) rectify --samples 0 --corner $$corner $(point_args) \
 	    --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
 	done; done
+	-for corner in $(mismatch.corners); do \
+	  $(SIGNOFF) sim $(CONFIG) offset --corner $$corner --samples 30 --seed 0 \
+	    --out $(MISMATCH)/offset_$$corner > $(MISMATCH)/offset_$$corner.log 2>&1; \
+	  for point in $(points.light); do \
+	    tag=$(point_tag); \
+	    $(GUARD) --corner $$corner $(point_args) \
+	      --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
+	  done; \
+	done
+	-for corner in $(mismatch.corners); do \
+	  for rsrc in 1000 2050 5000; do for point in $(points.source); do \
+	    tag=$(point_tag).rsrc=$$rsrc; \
+	    $(GUARD) --corner $$corner $(point_args) --at rsrc=$$rsrc \
+	      --out $(MISMATCH)/$$tag > $(MISMATCH)/$$tag.log 2>&1; \
+	  done; done; \
+	done
 	$(MAKE) mismatch-tally
 
 # tally LIMIT-OPTION NAME FOLDER: one line of samples.tcl into the summary;
