@@ -3,12 +3,6 @@ odiode cold start bench
 * coldstart.sp   Start from an empty buffer at the weakest source
 * ==============================================================================
 
-* The dwell latch holds its state on nodes of a few fF. At the default
-* truncation-error factor of 7 the step control let one 5 ns step flip it
-* with set and reset both idle behind a coil; at 1 it judges every step at
-* the full accuracy (failure note 23).
-.option trtol=1
-
 .include ../cells/odiode.spice
 
 .param amp  = 2.0

@@ -7,12 +7,6 @@ comparator dwell bench: minimum on and off times of the comparator
 * keep it off for the minimum off time, although the anode is back above
 * the turn-on trip. The times are read at cmp into the gate driver.
 
-* The dwell latch holds its state on nodes of a few fF. At the default
-* truncation-error factor of 7 the step control let one 5 ns step flip it
-* with set and reset both idle behind a coil; at 1 it judges every step at
-* the full accuracy (failure note 23).
-.option trtol=1
-
 .param high  = 600m
 .param low   = -100m
 .param pulse = 5u
@@ -51,8 +45,8 @@ vramp  drive  sup  pwl(0 {low}  {ton} {low}  {ton + edge} {high}
 +                      {tdip + 0.5m + edge} {low}  {tend} {low})
 rsrc   drive  anode  1k
 
-* off at the operating point, the dwell latch included
-.ic v(cmp)={vdd} v(gate)={vdd} v(xcmp.state)=0 v(xcmp.stateb)={vdd}
+* off at the operating point, the dwell hold included
+.ic v(cmp)={vdd} v(gate)={vdd} v(xcmp.hold)=0
 
 .tran 0.2u {tend}
 

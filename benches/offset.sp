@@ -3,12 +3,6 @@ offset: comparator trips on slow ramps of anode about out
 * offset.sp   Comparator trip points on slow anode ramps
 * ==============================================================================
 
-* The dwell latch holds its state on nodes of a few fF. At the default
-* truncation-error factor of 7 the step control let one 5 ns step flip it
-* with set and reset both idle behind a coil; at 1 it judges every step at
-* the full accuracy (failure note 23).
-.option trtol=1
-
 .option method=gear
 
 * vdiff ramp rate through the trips and top of the rising ramp
@@ -58,8 +52,8 @@ vramp  drive  sup    pwl(0 {rest}  {tstart} {rest}  {t1} 30m  {t2} {top - 30m}
 +                        {t3} {top}  {t4} {top}  {t5} 40m  {t6} -40m  {tend} -40m)
 rsrc   drive  anode  1k
 
-* off at the operating point, the dwell latch included
-.ic v(cmp)={vdd} v(gate)={vdd} v(xcmp.state)=0 v(xcmp.stateb)={vdd}
+* off at the operating point, the dwell hold included
+.ic v(cmp)={vdd} v(gate)={vdd} v(xcmp.hold)=0
 
 .tran 1u {tend}
 

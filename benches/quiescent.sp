@@ -7,12 +7,6 @@ odiode quiescent current bench
 * reaches by itself. The second run holds the buffer from the start with the
 * switch forced on, and iq_on_ua shows that the switch lets go at idle.
 
-* The dwell latch holds its state on nodes of a few fF. At the default
-* truncation-error factor of 7 the step control let one 5 ns step flip it
-* with set and reset both idle behind a coil; at 1 it judges every step at
-* the full accuracy (failure note 23).
-.option trtol=1
-
 .include ../cells/odiode.spice
 
 .param rsrc   = 1k
@@ -27,9 +21,8 @@ rsrc  gen_p inp {rsrc}
 xdut  inp inn out 0 odiode
 vhold hold 0 pwl(0 {held * vdd} {tramp} {vdd})
 rhold hold out 10
-* The comparator's dwell latch is forced on too, since the operating point
-* may rest it halfway between its states.
-.ic v(xdut.gate)=0 v(xdut.cmp)=0 v(xdut.xcmp.state)={held * vdd} v(xdut.xcmp.stateb)=0
+* The comparator's dwell hold is forced on with them.
+.ic v(xdut.gate)=0 v(xdut.cmp)=0 v(xdut.xcmp.hold)={held * vdd}
 
 .control
 set num_threads=1

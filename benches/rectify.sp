@@ -3,12 +3,6 @@ odiode rectify bench
 * rectify.sp   Settled rectification at one amplitude and load
 * ==============================================================================
 
-* The dwell latch holds its state on nodes of a few fF. At the default
-* truncation-error factor of 7 the step control let one 5 ns step flip it
-* with set and reset both idle behind a coil; at 1 it judges every step at
-* the full accuracy (failure note 23).
-.option trtol=1
-
 .include ../cells/odiode.spice
 
 .param amp   = 2.75
@@ -41,8 +35,8 @@ rload  buf 0 {rload}
 
 * Each run starts with the switch off, as at the zero crossing where it
 * starts, because the operating point can pick either state of the
-* comparator, or rest its dwell latch halfway between them.
-.ic v(xdut.gate)={vpre} v(xdut.cmp)={vpre} v(xdut.xcmp.state)=0 v(xdut.xcmp.stateb)={vpre}
+* comparator's decision; its dwell hold is set off with them.
+.ic v(xdut.gate)={vpre} v(xdut.cmp)={vpre} v(xdut.xcmp.hold)=0
 
 * stimulus values for the control section
 vprobe_amp  probe_amp  0 {amp}

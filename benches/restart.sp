@@ -7,12 +7,6 @@ odiode restart bench
 * modelled as the kit's vertical PNP, so that charge through it is mostly lost
 * to the substrate as in silicon.
 
-* The dwell latch holds its state on nodes of a few fF. At the default
-* truncation-error factor of 7 the step control let one 5 ns step flip it
-* with set and reset both idle behind a coil; at 1 it judges every step at
-* the full accuracy (failure note 23).
-.option trtol=1
-
 .include ../cells/odiode.spice
 .include body_pnp.spice
 

@@ -144,63 +144,43 @@ xmi1n  rise  level  vss  vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=1
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 
 * ------------------------------------------------------------------------------
-* Dwell latch
+* Dwell hold
 * ------------------------------------------------------------------------------
 * The switch state follows the decision (rise) only once it has held for its
 * dwell. A coil source starts each turn-on from zero current, so the minimum
 * on time lets that current build before the low turn-off trip is judged; it
 * kicks the anode up at turn-off, and the minimum off time ignores that ring.
-* Both times run out by themselves, so at DC the state always follows the
-* decision. Static NAND gates hold the state, because a C-element with a
-* weak keeper was flipped by the fast decision edges.
+* A transmission gate passes rise to hold while both timers have run out
+* (free), and hold keeps the state on its capacitor while either runs. Both
+* times run out by themselves, so at rest the state follows the decision.
+* Nothing here has a second stable state: a NAND latch in its place was
+* flipped by the solver with set and reset idle (failure note 23).
 
-xmdip  fall    rise    out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
+* minimum-size gate: hold settles in nanoseconds, well inside the 0.1 us
+* that free takes to fall after the state changes
+xmhn   hold    free    rise   vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmdin  fall    rise    vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
+xmhp   hold    freeb   rise   out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
+* 50 fF, some thirty times the gate's overlap, so the charge that the gate
+* injects as it opens moves hold by tens of mV at most
+xch    hold    vss  sky130_fd_pr__cap_mim_m3_1  w=5  l=5
 
-* set once the switch has been off for its minimum time
-xmsetpa setn    rise    out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
+xmfbp  freeb   free    out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmsetpb setn    offok   out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmsetna setn    rise    setmid vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmsetnb setmid  offok   vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-
-* reset once it has been on for its minimum time
-xmrespa resetn  fall    out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmrespb resetn  ondone  out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmresna resetn  fall    resmid vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmresnb resmid  ondone  vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-
-* state, high while the switch is on
-xmstapa state   setn    out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmstapb state   stateb  out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmstana state   setn    stamid vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmstanb stamid  stateb  vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmstbpa stateb  resetn  out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmstbpb stateb  state   out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmstbna stateb  resetn  stbmid vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
-+ ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmstbnb stbmid  state   vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
+xmfbn  freeb   free    vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 
 * output, high while the switch is off
-xmi2p  cmp     state   out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
+xmi2p  cmp     hold    out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmi2n  cmp     state   vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
+xmi2n  cmp     hold    vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+
+* state, high while the switch is on, for the timers
+xmstp  state   cmp     out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
++ ad=0.6  as=0.6  pd=3.2  ps=3.2
+xmstn  state   cmp     vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 
 * ------------------------------------------------------------------------------
@@ -208,10 +188,9 @@ xmi2n  cmp     state   vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 * ------------------------------------------------------------------------------
 * Each timer capacitor is held at out in the other state and run down by one
 * string of eight bias units in series, which the two share because only one
-* runs at a time. A long inverter and then short ones square each ramp.
-* The long pull-ups refill a capacitor in about 0.1 us, so that the set or
-* reset that started it stays asserted until the latch has flipped; with a
-* short one the reset let go within a nanosecond and left the latch halfway.
+* runs at a time. A long inverter and a short one square each ramp, and a
+* NAND of the two gives free. The long pull-ups refill a capacitor in about
+* 0.1 us, so free falls only well after hold has taken the new state.
 * Nothing here draws current at rest.
 
 * minimum on time
@@ -229,9 +208,9 @@ xmw2p  onhold  onlate  out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 xmw2n  onhold  onlate  vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmw3p  ondone  onhold  out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
+xmw3p  free    onhold  out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmw3n  ondone  onhold  vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
+xmw3n  free    onhold  freemid vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 
 * minimum off time
@@ -249,9 +228,9 @@ xmf2p  offhold offlate out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 xmf2n  offhold offlate vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmf3p  offok   offhold out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
+xmf3p  free    offhold out    out  sky130_fd_pr__pfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
-xmf3n  offok   offhold vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
+xmf3n  freemid offhold vss    vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=0.5
 + ad=0.6  as=0.6  pd=3.2  ps=3.2
 
 * shared string
