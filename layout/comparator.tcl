@@ -1,5 +1,5 @@
 # ==============================================================================
-# comparator.tcl   Common-gate comparator with sinks, dwell latch and timers
+# comparator.tcl   Common-gate comparator with sinks, dwell hold and timers
 # ==============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
@@ -133,6 +133,10 @@ set off_corner  {38.835 7.905}
 set on_stack    {33.35 2.0}
 set off_stack   {37.05 6.4}
 
+# hold capacitor in the gap between them, and its top-plate vias
+set hold_cap    {35.0 -5.93}
+set hold_stack  {35.2 -0.14}
+
 proc middle {band} {
     return [expr {([lindex $band 0] + [lindex $band 1]) / 2.0}]
 }
@@ -225,14 +229,17 @@ device pfet {w 2 l 1 botc 0} $gain_x $gain_y
 # ------------------------------------------------------------------------------
 # Cell centres relative to logic_x. The gain column holds the decision
 # inverter below, xmlf and xmwp above. The tail switches have no PMOS of
-# their own; xmfp stands in the top right corner.
+# their own; xmfp stands in the top right corner. The hold gate's PMOS and
+# NMOS stand alone in neighbouring upper cells.
 
 # Neighbouring NMOS share their ring sides only 0.01 um further apart than
-# the generator puts them, to hold the HV n-tip implants 0.7 um apart.
+# the generator puts them, to hold the HV n-tip implants 0.7 um apart. A
+# single finger gets the ring of two, so that it still shares its sides.
 set guard  {set_x_to_guard 0.535}
+set single_guard {set_x_to_guard 0.93}
 set cell_x {2.825 8.475 12.77 15.71 18.65 21.59}
-set lower_cells {decide long pair nand switch pair}
-set upper_cells {mixed  long pair nand nand nand}
+set lower_cells {decide long single nand   switch pair}
+set upper_cells {mixed  long pair   hold_p hold_n none}
 
 set logic_right [expr {$logic_x + 23.06}]
 
@@ -255,6 +262,16 @@ proc cell_devices {kind x row} {
         }
         switch {
             device nfet [concat {w 1 l 0.5 nf 2} $::guard $n_pads] $x $n_y
+        }
+        single {
+            device nfet [concat {w 1 l 0.5} $::single_guard $n_pads] $x $n_y
+            device pfet [concat {w 1 l 0.5} $::single_guard $p_pads] $x $p_y
+        }
+        hold_p {
+            device pfet [concat {w 1 l 0.5} $::single_guard $p_pads] $x $p_y
+        }
+        hold_n {
+            device nfet [concat {w 1 l 0.5} $::single_guard $n_pads] $x $n_y
         }
         long {
             device nfet [concat {w 1 l 4} $::guard $n_pads] $x $n_y
@@ -287,11 +304,13 @@ rect nwell [expr {$gain_x + 1.79}] [expr {$gain_y - 2.31}] \
            [expr {$logic_x - 0.475}] [expr {$upper_p + 1.81}]
 
 # ------------------------------------------------------------------------------
-# Timer capacitors
+# Timer and hold capacitors
 # ------------------------------------------------------------------------------
-# xcw is mirrored so that both top plates face the vias between them.
+# xcw is mirrored so that both top plates face the vias between them. xch is
+# turned so that its bottom-plate contact lies below it, clear of the top
+# plates on either side.
 
-proc capacitor {size x y mirror} {
+proc capacitor {size x y mirror {turn 0}} {
     box 0 0 0 0
     sky130::sky130_fd_pr__cap_mim_m3_1_draw \
         [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] [list w $size l $size]]
@@ -299,6 +318,9 @@ proc capacitor {size x y mirror} {
     select area
     if {$mirror} {
         sideways
+    }
+    if {$turn} {
+        clockwise 90 -origin
     }
     move e [format %.3fum [expr {$x + $::shift}]]
     move n [format %.3fum [expr {$y + $::shift}]]
@@ -309,6 +331,7 @@ set cap_off [list [expr {[lindex $off_corner 0] + $off_size / 2.0 + 0.535}] \
                  [expr {[lindex $off_corner 1] - $off_size / 2.0 + 0.195}]]
 capacitor 14 {*}$cap_on 1
 capacitor $off_size {*}$cap_off 0
+capacitor 5 {*}$hold_cap 0 1
 
 # ------------------------------------------------------------------------------
 # Pair wiring
@@ -541,7 +564,6 @@ rect li $gain_source [expr {$gain_y - 0.5}] [expr {$gain_x + 1.315}] [expr {$gai
 # on the far side with li.
 
 set lower_gap_jog -7.3
-set upper_gap_jog 2.0
 
 proc row_levels {row} {
     if {$row eq "lower"} {
@@ -561,7 +583,7 @@ proc row_levels {row} {
         gate_lo  [expr {$p + 0.525}]   gate_hi  [expr {$n - 0.505}] \
         n_back   [expr {$n + 0.655}]   n_ring   [expr {$n + 1.31}] \
         p_back   [expr {$p - 0.68}]    p_ring   [expr {$p - 1.335}] \
-        jog      $::upper_gap_jog      turn     2.3]
+        turn     2.3]
 }
 
 proc cell_wiring {kind x row} {
@@ -583,6 +605,24 @@ proc cell_wiring {kind x row} {
         switch {
             foreach drain {-0.79 0.79} {
                 via [expr {$x + $drain}] $n_via
+            }
+        }
+        single {
+            rect m1 [expr {$x - 0.15}] $gate_lo [expr {$x + 0.15}] $gate_hi
+            via [expr {$x - 0.395}] $n_via
+            via [expr {$x - 0.395}] $p_via
+            vline [expr {$x - 0.395}] $n_via $p_via
+            back_tie [expr {$x + 0.395}] $n_back $n_ring
+            back_tie [expr {$x + 0.395}] $p_back $p_ring
+        }
+        hold_p {
+            foreach side {-0.395 0.395} {
+                via [expr {$x + $side}] $p_via
+            }
+        }
+        hold_n {
+            foreach side {-0.395 0.395} {
+                via [expr {$x + $side}] $n_via
             }
         }
         nand {
@@ -628,14 +668,35 @@ foreach offset $cell_x lower $lower_cells upper $upper_cells {
     cell_wiring $upper $x upper
 }
 
-# second inverters of the squaring chains: left drain to right gate
-foreach row {lower upper} {
+# long inverters' drains to the gates of the short ones beside them
+set long_drain [expr {$logic_x + 10.62}]
+foreach row {lower upper} gate {12.77 12.375} {
     set levels [row_levels $row]
-    set x [expr {$logic_x + [lindex $cell_x 2]}]
     set turn [dict get $levels turn]
-    hline m2 $turn [expr {$x - 0.79 - 0.07}] [expr {$x + 0.395}] 0.07
-    via [expr {$x + 0.395}] $turn
+    vline $long_drain [dict get $levels n_via] [dict get $levels p_via]
+    via $long_drain $turn
+    hline m1 $turn [expr {$long_drain - 0.16}] [expr {$logic_x + $gate + 0.15}]
 }
+
+# freeb from its inverter's drain to the hold gate's PMOS
+set levels [row_levels upper]
+set freeb_drain [expr {$logic_x + 13.56}]
+set freeb_gate  [expr {$logic_x + 15.71}]
+set freeb_y     [dict get $levels turn]
+rect m1 [expr {$freeb_gate - 0.15}] [dict get $levels gate_lo] \
+        [expr {$freeb_gate + 0.15}] [expr {$freeb_y + 0.13}]
+via $freeb_gate $freeb_y
+hline m2 $freeb_y [expr {$freeb_drain - 0.07}] [expr {$freeb_gate + 0.07}] 0.07
+
+# upper NMOS rings across the cell that has none, and on to the substrate
+# ring
+set x [expr {$logic_x + [lindex $cell_x 3]}]
+foreach side {-1.31 1.31} {
+    rect li [expr {$x - 1.555}] [expr {$upper_n + $side - 0.085}] \
+            [expr {$x + 1.555}] [expr {$upper_n + $side + 0.085}]
+}
+set x [expr {$logic_x + [lindex $cell_x 4] + 1.47}]
+rect li $x [expr {$upper_n - 0.085}] $ring_right [expr {$upper_n + 0.085}]
 
 # ------------------------------------------------------------------------------
 # Logic channel
@@ -643,25 +704,21 @@ foreach row {lower upper} {
 # Every pin line runs on met2 from its via to its met1 track. Side 1 pins
 # rise from the lower row, side 2 pins fall from the upper row or from
 # outside. Kinds: g gate (via on the PMOS pad), ng gate on an NMOS pad,
-# y drain (via on the NMOS diffusion), p drain of a PMOS alone, n NAND
-# output (from the drain jog), x line drawn elsewhere, ending at the channel
-# edge.
+# y NMOS diffusion, p PMOS diffusion with no NMOS under it, n output of
+# the decision inverter or NAND (from the drain jog), x line drawn
+# elsewhere, ending at the channel edge.
 
 set channel {
     level    0 {1.3 1 g    0.68 2 y}
-    cmp      0 {19.045 1 ng    22.38 1 y    2.1 2 x}
-    rise     1 {4.97 1 n    3.9 2 ng    15.315 1 g    21.195 1 g}
-    offwait  2 {8.475 1 g    19.44 1 y    3.15 2 x}
-    state    3 {18.255 1 ng    21.985 1 g    19.045 2 g    21.59 2 n    2.6 2 g}
-    offlate  4 {10.62 1 y    12.375 1 g}
-    offok    4 {13.56 1 y    16.105 1 g}
-    onwait   5 {17.86 1 y    8.475 2 g    -0.55 2 x    4.97 2 p}
-    setn     6 {15.71 1 n    21.195 2 g}
-    onlate   6 {10.62 2 y    12.375 2 g}
-    resetn   7 {15.71 2 n    18.255 2 g}
-    fall     8 {20.8 1 y    15.315 2 g}
-    stateb   9 {18.65 2 n    21.985 2 g}
-    ondone   9 {13.56 2 y    16.105 2 g}
+    cmp      0 {19.045 1 ng    21.195 1 g    22.38 1 y    2.1 2 x}
+    offwait  1 {8.475 1 g    19.44 1 y    3.15 2 x}
+    state    2 {18.255 1 ng    20.8 1 y    2.6 2 g}
+    onhold   3 {15.315 1 g    11.98 2 y}
+    offhold  4 {12.375 1 y    16.105 1 g}
+    rise     5 {4.97 1 n    3.9 2 ng    15.315 2 p    19.045 2 y}
+    onwait   6 {17.86 1 y    8.475 2 g    -0.55 2 x    4.97 2 p}
+    free     7 {15.71 1 n    13.165 2 g    18.65 2 ng}
+    hold     8 {21.985 1 g    16.105 2 p    18.255 2 y    1.3 2 x}
 }
 
 proc pin_start {side kind} {
@@ -677,7 +734,6 @@ proc pin_start {side kind} {
     switch -- $kind {
         g  {return [expr {$::upper_p + 0.64}]}
         y  {return [expr {$::upper_n - 0.215}]}
-        n  {return $::upper_gap_jog}
         ng {return [expr {$::upper_n - 0.62}]}
         p  {return [expr {$::upper_p + 0.19}]}
         x  {return [expr {$::upper_p - 0.68}]}
@@ -748,6 +804,19 @@ rect m4 [expr {[lindex $cap_on 0] + 7.5}] [expr {$y + 0.635}] [expr {$x + 0.165}
 lassign $off_stack x y
 rect m4 [expr {$x - 0.165}] [expr {$y + 0.635}] [expr {[lindex $off_corner 0] + 0.1}] [expr {$y + 0.965}]
 
+# xch: top plate up to its vias over the hold track. The gap either side of
+# its bottom plate is filled with met3 into the timer capacitors' plates,
+# which are vss too, because plates kept apart need 1.2 um each side.
+lassign $hold_stack x y
+via2 $x $y
+via3 $x [expr {$y - 0.8}]
+rect m3 [expr {$x - 0.21}] [expr {$y - 0.95}] [expr {$x + 0.21}] [expr {$y + 0.1}]
+vline $x $channel_top $y
+set cap_y [lindex $hold_cap 1]
+rect m4 [expr {$x - 0.165}] [expr {$cap_y + 2.9}] [expr {$x + 0.165}] [expr {$y - 0.635}]
+rect m3 [expr {[lindex $cap_on 0] + 7.83}] [expr {$cap_y - 3.43}] \
+        [expr {[lindex $off_corner 0] - 0.335}] [expr {$cap_y + 4.43}]
+
 # xmfp: cmp from xmi2's drain on through the channel, offwait over A2 on
 # met4 to the top-plate via of xcf, out from the out bar
 set cmp_rise  [expr {$logic_x + 22.38}]
@@ -793,9 +862,6 @@ foreach side {-1.335 1.335} {
     rect li [expr {$switches_x - 1.555}] [expr {$lower_p + $side - 0.085}] \
             [expr {$switches_x + 1.555}] [expr {$lower_p + $side + 0.085}]
 }
-
-# upper NMOS rings to the substrate ring
-rect li $logic_right [expr {$upper_n - 0.085}] $ring_right [expr {$upper_n + 0.085}]
 
 # capacitor bottom plates to the ring
 set plate_y [lindex $cap_off 1]
