@@ -605,9 +605,12 @@ listed yet.
        to 20 times a period.
      - major
      - Open. A comparator with minimum on and off times and a turn-on trip
-       of 146 to 202 mV was designed, drawn and run (failure notes 17 to
-       22) and is kept on branch dwell-latch; it is not landed, because its
-       extracted runs broke met rows.
+       of 150 to 208 mV was designed, drawn and run (failure notes 17 to
+       23) and is kept on branch dwell-latch. Extracted, it turns on twice
+       a period behind the coil at every corner and both points, and with
+       the pair at 31/36 it meets the offset margin at every corner, but
+       the solver flips its latch as a minimum-off timer runs out, which
+       breaks locked rows, so it is not landed.
      - The coil is the rectify bench with an inductance of tcoil times the
        source resistance; 32 us (32 mH behind 1 kOhm) gives 3 and 6
        turn-ons a period at ss_cold and ff_hot with the landed comparator.

@@ -289,9 +289,10 @@ A comparator that keeps each state for a minimum time, 48 to 73 us on and
 78 to 118 us off (ff_hot to ss_cold, dwell bench of the scratch schematic),
 lets the coil's current build before the turn-off trip is judged and
 ignores the ring after turn-off; both times run out by themselves, so at DC
-the switch follows the comparator's decision. It was drawn but not landed
-(notes 18 to 22), so the IP's comparator still fires several times behind a
-coil.
+the switch follows the comparator's decision. It was drawn, and extracted
+it turns on twice a period behind the coil at every corner and both locked
+points, but it is not landed (notes 18 to 23), so the IP's comparator still
+fires several times behind a coil.
 
 18. A dwell latch left halfway
 ==============================
@@ -340,38 +341,47 @@ most 0.5 us or 0.25 us the same point gives two turn-ons a period and
 88.7 % efficiency. The rectify bench takes its longest step as the
 parameter tmax, which stays 1 us for the landed comparator.
 
-21. Turn-off trip less three sigma below zero (open)
-====================================================
+21. Turn-off trip less three sigma below zero (open on the landed comparator)
+=============================================================================
 
 The turn-off trip must stay above zero over the mismatch spread, so that no
 part lets the current reverse at light load, while k times it, the anode
 jump after turn-off at 5 kOhm (k about 31 at ff_hot), must stay below the
-turn-on trip. The trip sigma is 1.2 mV at tt and 1.6 mV at ss_cold and
-ff_hot, and the trip itself rises from ss_cold to ff_hot by a factor of
-about 1.7, so no width ratio of the input pair meets both ends. Three pair
-ratios were run with 30 fixed-seed samples of the offset bench:
+turn-on trip, or, with the dwell latch, fall below it within the minimum off
+time. The trip rises from ss_cold to ff_hot by a factor of about 1.7. Four
+pair ratios were run with 30 fixed-seed samples of the offset bench:
 
-- 33/36 (the drawing of commit 4900efa, ``make mismatch`` on commit
+- 33/36 (the landed drawing of commit 4900efa, ``make mismatch`` on commit
   6eef717): trips of -0.76 to +3.70 mV at tt, -1.43 to +3.13 mV at
   ss_cold and +0.14 to +4.55 mV at ff_hot, with 5, 7 and 0 samples below
   zero.
 - 31.5/36 (the dwell-latch comparator, scratch runs of the schematic): mean
   less three sigma -0.53 mV at tt, -1.35 mV at ss_cold (mean 3.30, sigma
-  1.55) and +0.97 mV at ff_hot (mean 5.82, sigma 1.62).
-- 30/36 (scratch copy): +0.82 mV at ss_cold (mean 5.52, sigma 1.57), but
-  at ff_hot the mean rose to 9.15 mV (29 samples), which puts the anode
-  jump at 5 kOhm near 280 mV, above the turn-on trip, and one sample did
-  not turn off on the falling ramp at all.
+  1.55) and +0.97 mV at ff_hot (mean 5.82, sigma 1.62). Drawn and
+  extracted (branch dwell-latch), the sigma is smaller: +0.98 mV at tt and
+  -0.014 mV at ss_cold (mean 3.48, sigma 1.16).
+- 30/36 (scratch copy of the schematic): +0.82 mV at ss_cold (mean 5.52,
+  sigma 1.57), but at ff_hot the mean rose to 9.15 mV (29 samples), which
+  puts the anode jump at 5 kOhm near 280 mV, and one sample did not turn
+  off on the falling ramp at all.
+- 31/36, drawn and extracted with the dwell latch: +1.90 mV at tt (mean
+  5.50, sigma 1.20), +0.78 mV at ss_cold (mean 4.26, sigma 1.16) and
+  +3.63 mV at ff_hot (mean 7.17, sigma 1.18); the nominal rectifier at
+  ff_hot, 50 Hz behind 5 kOhm, 2.75 V still turns on twice a period with
+  99.88 % of the forward charge through the channel. The sign-off's
+  offset_margin row at all three corners passed on that drawing (note 23).
 
-The dwell-latch drawing kept 31.5/36. Its own 30 extracted samples at tt
-met the margin, which the schematic did not, but ss_cold was not run
-extracted. The target stays in the pending list with its best figure,
--1.35 mV at ss_cold. A smaller spread needs a larger input pair and sinks,
-which the block's area of 3,119 um2 does not hold with the dwell latch
-beside them.
+So 31/36 meets the margin at every corner, but only with the dwell-latch
+comparator, which is not landed (note 23); the landed comparator keeps
+33/36 and the target stays in the pending list.
 
-22. The drawn dwell latch breaking met rows (withdrawn)
-=======================================================
+(Runs of this note: ``signoff sim signoff/odiode.toml offset --corner C
+--samples 30 --seed 0`` and ``rectify --corner ff_hot --at freq=50 --at
+rsrc=5000 --at amp=2.75 --at rload=20000`` on scratch copies of the
+dwell-latch tree.)
+
+22. An operating point resting the dwell latch halfway
+======================================================
 
 The dwell-latch comparator of notes 17 to 21 was drawn (3,111.8 um2, DRC
 and LVS clean in the block and top configurations) and its extracted blocks
@@ -387,8 +397,71 @@ had held with the schematic comparator and the other blocks drawn:
   figure because out drifted over the measured period;
 - the coil rows at tt, which printed no figure for the same reason.
 
-The settling search takes one period from each preset, and with the latch
-that period differs from the settled ones, while the forced-on idle state
-points at an operating point that the latch holds. These need more than
-one design pass, so the comparator of commit 4900efa stays in the IP and
-the dwell latch is kept, with its drawing, on branch dwell-latch.
+The quiescent deck of that run, rerun with the latch's nodes printed,
+showed the cause. The benches set the comparator's state at the operating
+point through cmp and gate, but cmp is an inverter after the latch, and the
+operating point, solved in the sign-off's compatibility mode, put the two
+NAND gates at their balance point, state at 0.75 V. There the minimum-on
+timer stays half charged, so neither set nor reset can act, and the latch
+rests there for good: cmp sat at 0.69 V, the driver held the gate at 0 V,
+and the switch stayed on while 92 uA left the buffer. Outside that mode the
+same deck found the off state. In the rectify runs the same rest at some
+presets gave a first period unlike the settled ones, so the settling search
+lost its bracket (at ss_cold, 2.0 V, 50 kOhm it moved +1.7 mV at a preset
+of 1.71999 V and -2.5 mV at 1.72 V, over and over for 16 runs). On branch
+dwell-latch every bench that sets the comparator at the operating point now
+sets the latch's two nodes, state and stateb, as well. Rerun on that tree,
+the quiescent deck gives 0.745 uA at tt, 85 C, 1.6 V with the switch let
+go, and the rectify point at ss_cold, 2.0 V, 50 kOhm settles in seven runs
+at 95.62 % with two turn-ons a period (``signoff sim`` of each bench at
+that corner and point).
+
+23. A latch flipped in one step, with set and reset idle (open)
+================================================================
+
+With note 22 mended, the coil rows at 2.75 V and 20 kOhm still printed no
+figure at tt and ss_cold (``signoff run signoff/odiode.toml --only spec`` on
+the tree of branch dwell-latch with that fix; the other 27 of 30 items
+passed, the four other coil points with two turn-ons a period). Rerun from
+the settled preset at tt with the latch nodes printed, one of eight half
+waves turned the switch on 96 us after its turn-off, with the anode 0.73 V
+below out: in one step of 4.8 ns, just as the minimum-off timer ran out,
+the latch went from off to on while set and reset were both idle (setn and
+resetn at 2.22 V before and after, rise at 0 V), and for the 62 us of its
+minimum on time up to 0.74 mA flowed back into the coil. Nothing in the
+circuit drives that flip; the solver lands in the latch's other stable
+state while the timer's squaring inverters switch.
+
+The same fault was met wherever a minimum-off timer ran out with the
+decision off, and it moves with every change of the solver's settings:
+
+- 16 periods behind the coil from the settled preset at tt (32 ms, steps
+  of at most 0.05 us): 35 turn-ons with the default step control, 33 with a
+  hundred times finer charge tolerance, 33 with a relative tolerance of
+  1e-4 and 32, two a period, with the truncation-error factor at 1 instead
+  of 7 (549, 570, 586 and 547 s).
+- A stress deck of the extracted comparator alone (the 31.5/36 drawing,
+  100 pulses, each followed by a minimum off time that runs out with the
+  anode 12 mV above out, steps of at most 0.5 us): at ss_cold no false turn-on with the
+  default control, 10 with the truncation-error factor at 1, none with it
+  and a relative tolerance of 1e-4 or with steps of at most 0.1 us; at tt
+  and ff_hot none. The schematic comparator gave none, and a schematic
+  variant whose timers force the latch once both have run out gave 8.
+- 50 Hz behind 5 kOhm at ss_cold, 2.75 V (nominal, steps of at most
+  0.5 us, truncation-error factor 1): a third turn-on 127 us after a
+  turn-off, at the end of the minimum off time.
+- The whole sign-off of the rectifier with the truncation-error factor at 1
+  in every bench and the pair at 31/36 (``make test`` on the dwell-latch
+  tree, commit da7427b): every coil row, the offset margin at all three
+  corners and the new timer_string fault passed, but 16 of 29 items failed:
+  tt, 2.75 V, 20 kOhm and ss_cold, 2.0 V, 50 kOhm printed no figure because
+  out drifted, light load at tt, 2.75 V, 200 kOhm did the same, the model
+  bench's transistor run drifted 0.3 mV, so its four rows and the
+  sink_string fault that they catch had no figure, and
+  restart_after_decay took 24.4 ms at ss_cold.
+
+A tighter tolerance only moves the flips, so the design must leave the
+solver no second state to land in while a timer's output switches, or
+keep the switching edges inside steps that the control resolves; neither
+is done yet. The dwell latch stays on branch dwell-latch, with these
+fixes and runs.

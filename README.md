@@ -14,8 +14,10 @@ handle a generator with a coil's inductance: the coil's current starts from
 zero at each turn-on and kicks the anode at each turn-off, and with 32 mH
 behind 1 kOhm the switch turns on 3 times a period at ss_cold and 6 times at
 ff_hot (failure note 17). A comparator that keeps each state for a minimum
-time was designed and drawn for this, but its extracted runs broke rows that
-this one meets, so it is not part of the IP (failure note 22).
+time was designed and drawn for this; extracted, it turns on twice a period
+behind that coil at every corner, but in simulation its latch can flip while
+set and reset are idle, which breaks rows that this one meets, so it is not
+part of the IP (failure notes 22 and 23).
 
 ```
             converter                          pass switch
