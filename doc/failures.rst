@@ -462,6 +462,9 @@ decision off, and it moves with every change of the solver's settings:
 
 A tighter tolerance only moves the flips, so the design must leave the
 solver no second state to land in while a timer's output switches, or
-keep the switching edges inside steps that the control resolves; neither
-is done yet. The dwell latch stays on branch dwell-latch, with these
-fixes and runs.
+keep the switching edges inside steps that the control resolves. One hold
+with no second state would pass the decision through a switch that the
+timers open only once both have run out, and keep it on a capacitor while
+either runs; at rest the switch follows the decision, as now. It is not
+designed or run yet. The dwell latch stays on branch dwell-latch, with
+these fixes and runs.
