@@ -465,6 +465,15 @@ solver no second state to land in while a timer's output switches, or
 keep the switching edges inside steps that the control resolves. One hold
 with no second state would pass the decision through a switch that the
 timers open only once both have run out, and keep it on a capacitor while
-either runs; at rest the switch follows the decision, as now. It is not
-designed or run yet. The dwell latch stays on branch dwell-latch, with
-these fixes and runs.
+either runs; at rest the switch follows the decision, as now. Its
+schematic (branch dwell-latch, commit a48aec0, not drawn) gave no false
+turn-on in the stress deck at ss_cold with either truncation-error factor,
+minimum times of 66 and 107 us and trips of 179.5 and 5.5 mV at tt, and
+0.745 uA with the switch let go at tt, 85 C, 1.6 V (``signoff sim`` of the
+dwell, trip and quiescent benches with the comparator as schematic and the
+other blocks drawn). Behind the coil at tt, though, one settling period from
+a preset of 2.21683 V still moved out by +1.85 mV where its neighbours moved
+0.05 mV, with two clean turn-ons, so a first-period effect outside the
+comparator remains to be found before the coil rows can be judged. The
+dwell latch and this hold stay on branch dwell-latch, with these fixes and
+runs.
