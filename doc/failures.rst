@@ -473,10 +473,13 @@ minimum times of 66 and 107 us and trips of 179.5 and 5.5 mV at tt, and
 dwell, trip and quiescent benches with the comparator as schematic and the
 other blocks drawn). Behind the coil at tt, though, one settling period from
 a preset of 2.21683 V still moved out by +1.85 mV where its neighbours moved
-0.05 mV, with turn-ons at the same instants: within 100 us of the first
-turn-on the generator's terminal voltage swung to -1.89 V and up to 2.3 mA
-flowed, 0.20 uC in that half wave against 0.11 uC, as in note 19. So the
-converter's state at a turn-on behind a coil must be resolved too before
-the coil rows can be judged. The
+0.05 mV, with turn-ons at the same instants: 1.9 us after the first
+turn-on, in one step of 20 ns, the converter swapped the generator's
+terminals (inp from 2.22 to 0 V, inn from 0 to 2.19 V) while the coil
+carried 14 uA, and the coil, now driven the wrong way, built up to 2.3 mA,
+0.20 uC in that half wave against 0.11 uC. A coil at so low a current does
+not pin the terminals, so the cross-coupled converter has two states there
+as well, and the solver lands in the other one, as in note 19. That must be
+resolved too before the coil rows can be judged. The
 dwell latch and this hold stay on branch dwell-latch, with these fixes and
 runs.
