@@ -238,16 +238,19 @@ table.
 Each block's shortest bench, and the whole rectifier, ran once outside CI at
 the crossings that the specification's ranges allow, with a scratch
 configuration of the drawn blocks (the five leaf layouts and the crossing
-corners, ``benches/crossings.toml``). Its corners are slow at 85 C and 1.6 V (ss_hot), fast at
--20 C and 1.6 V (ff_cold_low), slow at -20 C and 3.3 V (ss_high), and
-passives against transistors: fast at 85 C and 3.3 V with high resistors and
-capacitors (ff_rc_high) and slow at -20 C and 1.6 V with low ones
-(ss_rc_low). The offset, cold start, quiescent and rectify rows come from
-``make crossings`` on commit ecdc181, whose circuits are those of 4900efa. The
-first four rows, of the bias, converter, switch and driver benches (``signoff
-sim CONFIG BENCH --corner C --samples 0``), come from commit e548eb2 and were
-not rerun: those four blocks have not changed since, but the comparator, which
-loads none of those benches, has. The following table gives the figures.
+corners, ``benches/crossings.toml``). Its corners are slow at 85 C and
+1.6 V (ss_hot), fast at -20 C and 1.6 V (ff_cold_low), slow at -20 C and
+3.3 V (ss_high), passives against transistors: fast at 85 C and 3.3 V with
+high resistors and capacitors (ff_rc_high) and slow at -20 C and 1.6 V with
+low ones (ss_rc_low), and fast at 85 C and 1.6 V (ff_hot_low, added for
+RV5). The offset, cold start, quiescent and rectify rows come from ``make
+crossings`` as a whole on commit 4e68683, whose circuits are those of
+4900efa, with the offset bench of RS4. The first four rows, of the bias,
+converter, switch and driver benches (``signoff sim CONFIG BENCH --corner C
+--samples 0``), come from commit e548eb2 and were not rerun, nor run at
+ff_hot_low: those four blocks have not changed since, and the comparator,
+which has, loads none of those benches. The following table gives the
+figures.
 
 .. list-table::
    :header-rows: 1
@@ -258,108 +261,134 @@ loads none of those benches, has. The following table gives the figures.
      - ss_high
      - ff_rc_high
      - ss_rc_low
+     - ff_hot_low
    * - Bias start (nA)
      - 99.2
      - 61.1
      - 88.1
      - 91.4
      - 83.7
+     - not run
    * - Converter resistance (Ohm)
      - 105.6
      - 69.7
      - 79.9
      - 92.3
      - 79.9
+     - not run
    * - Switch resistance (Ohm)
      - 268.9
      - 195.3
      - 134.2
      - 149.3
      - 239.5
+     - not run
    * - Gate rise (us)
      - 0.109
      - 0.170
      - 0.291
      - 0.293
      - 0.122
+     - not run
    * - Turn-on trip (mV)
      - 117.9
      - 85.4
      - 93.4
      - 115.6
-     - 91.8
+     - 91.7
+     - 119.8
    * - Turn-off trip (mV)
-     - 4.03
-     - 2.05
+     - 4.01
+     - 2.03
      - 0.44
      - 2.16
-     - 1.29
+     - 1.32
+     - 4.26
    * - Cold start (ms)
      - 1.346
-     - 1.344
-     - 1.422
+     - 1.343
+     - 1.421
      - 1.288
      - 1.422
+     - 1.288
    * - Idle current (uA)
      - 0.778
      - 0.465
      - 0.660
      - 0.737
      - 0.635
+     - 0.883
    * - Idle current from the on state (uA)
      - 0.778
      - 0.465
      - 0.660
      - 0.737
      - 0.635
+     - 0.883
    * - Efficiency, 2.75 V, 20 kOhm (%)
      - 95.09
      - 96.65
-     - 96.23
+     - 96.22
      - 95.74
-     - 96.09
+     - 96.08
+     - 95.45
    * - Turn-ons, 2.75 V, 20 kOhm
      - 2
      - 2
      - 2
      - 2
      - 2
+     - 2
+   * - Forward share, 2.75 V, 20 kOhm (%)
+     - 99.96
+     - 99.98
+     - 99.98
+     - 99.97
+     - 99.97
+     - 99.95
    * - Efficiency, 2.0 V, 50 kOhm (%)
-     - 94.36
-     - 96.30
-     - 95.75
+     - 94.37
+     - 96.31
+     - 95.76
      - 95.34
-     - 95.35
+     - 95.36
+     - 94.47
    * - Settled out, 2.0 V, 50 kOhm (V)
      - 1.751
      - 1.770
      - 1.764
      - 1.759
      - 1.762
+     - 1.757
    * - Turn-ons, 2.0 V, 50 kOhm
      - 2
      - 2
      - 2
      - 2
      - 2
+     - 2
+   * - Forward share, 2.0 V, 50 kOhm (%)
+     - 99.81
+     - 99.91
+     - 99.90
+     - 99.85
+     - 99.87
+     - 99.78
 
 Every block works at every crossing, and every row holds there. The
-turn-off trip is highest slow and hot (+4.03 mV) and lowest slow at 3.3 V
-and -20 C (+0.44 mV); the switch lets go at idle at every crossing, because
-the idle current from the on state equals the one after a buffer ramp. At
-ss_hot, where the trip is highest, a 5 kOhm source (``signoff sim
+turn-off trip is highest fast and hot at 1.6 V (+4.26 mV) and lowest slow
+at 3.3 V and -20 C (+0.44 mV). The switch lets go at idle at every
+crossing, because the idle current from the on state equals the one after a
+buffer ramp, and it carries at least 99.78 % of the forward charge while
+its gate is low. At ss_hot, where the trip was highest of the first five
+crossings, a 5 kOhm source (``signoff sim
 benches/crossings.toml rectify --corner ss_hot --samples 0 --at rsrc=5000``
 at both locked points) gives two turn-ons a period, 94.63 % at 2.75 V and
 94.34 % at 2.0 V.
 
-The fast, 85 C, 1.6 V crossing (ff_hot_low, added for RV5) ran on commit
-884bba0 with the same benches (the commands of ``make crossings`` for that
-corner alone). The turn-on trip is 119.8 mV and the turn-off trip +4.26 mV,
-the cold start takes 1.29 ms, the quiescent current is 0.883 uA from the
-buffer ramp and from the forced on state alike, so the switch lets go, and
-both locked rectify points turn the switch on twice a period at 95.45 %
-(2.75 V) and 94.47 % (2.0 V) with 99.95 and 99.78 % of the forward charge
-carried while the gate is low.
+The fast, 85 C, 1.6 V crossing (ff_hot_low) had first run on commit
+884bba0 with the commands of ``make crossings`` for that corner alone, and
+gave the same figures as the column above.
 
 The nominal rectifier at 50 Hz behind 5 kOhm (``signoff sim
 signoff/odiode.toml rectify --samples 0 --corner C --at freq=50 --at
@@ -633,7 +662,8 @@ listed yet.
      - Fit tests on a ramped out (``tests/fit.test``, fit-start and
        fit-comparator-ramped cases); the model bench at tt gives
        v_start_v = 1.099 V (``signoff sim signoff/odiode.toml model
-       --corner tt`` on the tree of commit ed4aecf).
+       --corner tt`` on the tree of commit ed4aecf), and so does the
+       datasheet (``make datasheet`` on commit 4e68683).
 
 5. Findings on the plan's section 8
 ===================================

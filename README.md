@@ -50,22 +50,21 @@ by Magic with capacitance only and wired by the schematic top level
 (`signoff run signoff/odiode.toml`). The offset row's 30 mismatch samples
 run on the same extracted blocks, and the model rows compare the Verilog-A
 model, calibrated on those blocks, with them. All figures in this section
-come from one `make datasheet` run, which makes the three sign-off runs, on
-commit 920b81e on 2026-12-22 (`spec/values.csv` of each); the same command in
-a clean clone of commit c033b04, which made the datasheet, gave the same
-figures.
+come from one `make datasheet` run, which makes the three sign-off runs, in
+a clean clone of commit 4e68683 with an empty HOME on 2026-12-23
+(`spec/values.csv` of each), the run that made the datasheet.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
 | efficiency_typical | at least 85 % | 95.96 % | tt amp=2.75 rload=20000 | met |
 | efficiency_high_amplitude | at least 75 % | 95.45 % | ff_hot amp=2.75 rload=20000 | met |
-| efficiency_low_amplitude | at least 75 % | 94.48 % | ff_hot amp=2.0 rload=50000 | met |
+| efficiency_low_amplitude | at least 75 % | 94.47 % | ff_hot amp=2.0 rload=50000 | met |
 | cold_start | at most 60 ms | 1.421 ms | ss_cold | met |
-| reverse_high_amplitude | at most 5 % | 0.01579 % | ss_cold amp=2.75 rload=20000 | met |
-| reverse_low_amplitude | at most 5 % | 0.006961 % | ss_cold amp=2.0 rload=50000 | met |
+| reverse_high_amplitude | at most 5 % | 0.01641 % | ss_cold amp=2.75 rload=20000 | met |
+| reverse_low_amplitude | at most 5 % | 0.006963 % | ss_cold amp=2.0 rload=50000 | met |
 | quiescent_current | at most 2 uA | 0.6988 uA | tt | met |
-| comparator_offset | -30 to 30 mV | -2.19 to 5.45 mV | tt, mean and 3 sigma of 30 samples | met |
-| model_agreement | -3 to 3 points | 0.0437 points | tt amp=2.75 rload=20000 | met |
+| comparator_offset | -30 to 30 mV | -2.17 to 5.45 mV | tt, mean and 3 sigma of 30 samples | met |
+| model_agreement | -3 to 3 points | 0.0458 points | tt amp=2.75 rload=20000 | met |
 | function_typical | at least 2.1 V | 2.226 V | tt amp=2.75 rload=20000 | met |
 | function_corners | at least 1.6 V | 1.757 V | ff_hot amp=2.0 rload=50000 | met |
 | single_pulse_high_amplitude | exactly 2 | 2 | every corner, amp=2.75 rload=20000 | met |
@@ -86,11 +85,11 @@ loss budget to the input energy.
 | restart_after_decay | at most 20 ms | 1.374 ms | ss_cold | met |
 | cold_start_body_pnp | at most 60 ms | 1.402 ms | ss_cold | met |
 | idle_current_on_state | at most 2 uA | 1.047 uA | ff_hot temp=85 vdd=3.3 | met |
-| light_load_reverse | at most 5 % | 0.0719 % | ss_cold amp=2.75 periods=8 rload=1000000 | met |
+| light_load_reverse | at most 5 % | 0.0720 % | ss_cold amp=2.75 periods=8 rload=1000000 | met |
 | light_load_pulses | at most 2 | 2 | tt amp=2.0 periods=8 rload=200000 | met |
-| loss_closure | -0.5 to 0.5 % | -1.2e-10 % | tt amp=2.75 rload=20000 | met |
-| model_agreement_light | -3 to 3 points | 0.156 points | tt, 2.0 V peak, 50 kOhm | met |
-| model_agreement_source | -3 to 3 points | 0.0450 points | tt, 2.75 V peak behind 5 kOhm | met |
+| loss_closure | -0.5 to 0.5 % | -7.2e-11 % | tt amp=2.75 rload=20000 | met |
+| model_agreement_light | -3 to 3 points | 0.165 points | tt, 2.0 V peak, 50 kOhm | met |
+| model_agreement_source | -3 to 3 points | 0.0456 points | tt, 2.75 V peak behind 5 kOhm | met |
 | model_turnoff_trip | at least 0 mV | 2.52 mV | tt amp=2.75 rload=20000 | met |
 
 The drawn blocks and the drawn top level are signed off in their own
@@ -105,7 +104,7 @@ drawn rectifier, top-level wiring included, has one row at tt.
 | switch_resistance | at most 300 Ohm | 239.5 Ohm | ss_cold | met |
 | driver_gate_rise | at most 0.5 us | 0.2244 us | tt | met |
 | bias_block_startup | at least 10 nA | 56.92 nA | ss_cold | met |
-| comparator_turnon | 60 to 150 mV | 125.8 mV | ff_hot | met |
+| comparator_turnon | 60 to 150 mV | 125.7 mV | ff_hot | met |
 | top_efficiency | at least 85 % | 95.96 % | tt amp=2.75 rload=20000 | met |
 
 The sign-off prints SIGNOFF PASS for `signoff/odiode.toml`,
