@@ -226,9 +226,16 @@ crossings: model layout
 # Each script draws one cell into build/layout and writes its .mag and .gds.
 # Magic exits 0 after a script error, so a missing GDS is the failure.
 
-layout: $(BLOCKS:%=build/layout/%.gds) build/layout/odiode.gds
+layout: $(BLOCKS:%=build/layout/%.gds) build/layout/odiode.gds build/layout/odiode.lef
 
 build/layout/odiode.gds: $(BLOCKS:%=build/layout/%.gds)
+
+# the LEF abstract of the top, from its .mag, with the four ports as pins
+build/layout/odiode.lef: build/layout/odiode.gds layout/lef.tcl
+	@rm -f $@
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lef.tcl > lef.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 build/layout/lef.log; echo "error: no LEF was written" >&2; exit 1; }
+	@for pin in inp inn out vss; do grep -qx "  PIN $$pin" $@ || { echo "error: $@ has no pin $$pin" >&2; exit 1; }; done
 
 # DRC and LVS of every drawn cell, by the sign-off's own checks
 lvs: layout

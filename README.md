@@ -112,15 +112,17 @@ The sign-off prints SIGNOFF PASS for `signoff/odiode.toml`,
 planted faults are caught: an opened bias start-up leg and a comparator sink
 string left out (which moves the model's fitted turn-off trip to -5.2 mV and
 fails model_turnoff_trip) in the rectifier, and a contact row left out of the
-pass switch in the blocks; the top level has none. Only a last line of
-SIGNOFF PASS is signed off. `signoff/pending`, which `make test` prints after
+pass switch in the blocks; the top level had none. Since that run, the top
+level's configuration also judges the LEF abstract (signoff's `lef` check)
+and has a planted fault of its own, a probe label made a LEF pin. Only a
+last line of SIGNOFF PASS is signed off. `signoff/pending`, which `make test` prints after
 the three runs, holds items of the project's own that are not met or not
 built. Under 30-sample mismatch of the extracted blocks, one run of 180 at
 a 1 MOhm load (ss_cold, 2.75 V) returns 7.88 % of its forward charge
 against 5 % (design review, section 3, and failure note 16), while up to a
 5 kOhm source every one of 540 mismatch runs turns the switch on twice a
-period. The comparator does not hold a coil source (failure notes 17 and
-22), its turn-off trip less three sigma is not above zero at every corner
+period. The comparator does not hold a coil source (failure notes 17, 22
+and 23), its turn-off trip less three sigma is not above zero at every corner
 (failure note 21), and the 50 Hz mismatch guards are listed there with
 their state. This IP has no logic, so it has no logic bench, flow or logic
 fault.
@@ -139,7 +141,53 @@ gate, cmp, vbn and vbp for probes of the extracted netlist.
 The picture is drawn from the built GDS by `doc/plots/layout.py` (`make
 picture`).
 
-## 3 Use
+## 3 Integration
+
+The IP is one hard macro, `odiode`, for the sensor node's chip. Its views:
+
+| View | File | Made by |
+|------|------|---------|
+| layout | `build/layout/odiode.gds` | `make layout` |
+| abstract | `build/layout/odiode.lef` | `make layout` (from the .mag by `layout/lef.tcl`) |
+| netlist stub | `cells/odiode.v` | committed; `make unit` reads it with Yosys |
+| schematic | `cells/odiode.spice` and the blocks it includes | committed |
+| extracted netlist | `build/extracted/odiode.spice` | `make pex` |
+| behavioural model | `build/model/odiode.osdi` from `model/odiode.va` | `make model` |
+
+The GDS and LEF are built, not committed. The sign-off's `lef` check in
+`signoff/odiode_top.toml` judges the LEF against the layout, and
+`tests/views.test` checks that Yosys (`read_verilog` and `read_slang`) reads
+the stub with the top cell's ports in its order, inp, inn, out, vss. The stub
+is a black box: the macro has no logic.
+
+The footprint is 143.5 by 89.36 um (12,823 um2), LEF class BLOCK. The pins,
+in um from the lower left corner of the footprint (the LEF's ORIGIN shifts
+the drawing's own coordinates by 1.0 and 8.0 um):
+
+| Pin | Layer | x | y | Where |
+|-----|-------|---|---|-------|
+| inn | met3 | 12.8 to 13.8 | 0 to 8.5 | on the bottom edge |
+| inp | met3 | 14.2 to 15.2 | 0 to 8.5 | on the bottom edge |
+| out | met4 | 38.5 to 39.5 | 39.6 to 88.46 | a strap ending 0.9 um below the top edge |
+| vss | met2 | 0 to 143.5 | 4.0 to 6.0 | a strap across the whole width near the bottom |
+
+All other metal, from li1 to met4, and the n-well are obstruction.
+
+What the IP expects around it:
+
+- **Generator.** inp and inn take a floating generator, neither terminal tied
+  to vss or to any supply: 2.0 to 2.75 V peak, 50 to 500 Hz, behind 1 to
+  5 kOhm. The converter references the terminals to vss itself.
+- **Buffer and load.** out needs an external buffer capacitor to vss; the
+  locked rows use 10 uF (100 nF for the cold start) and loads from 20 kOhm to
+  1 MOhm, with the buffer between 1.6 and 3.3 V. out is also the supply of
+  the comparator, driver and bias, so the IP has no supply pin and no
+  enable.
+- **Pads and ESD.** The IP has none. Pads, their ESD protection and the
+  wiring to the generator and the buffer capacitor belong to the
+  integrator.
+
+## 4 Use
 
 The main job runs the whole rectifier on transistors at 2.75 V peak, 500 Hz,
 1 kOhm, into a 10 uF buffer preset to its settled voltage and a 20 kOhm load,
@@ -203,17 +251,17 @@ Other targets are `make coldstart CORNER=ss TEMP=-20`, `make offset` (300
 fixed-seed mismatch samples of the comparator, with mean and sigma),
 `make quiescent`, `make bias`, `make restart` and `make picture`.
 
-## 4 Tools
+## 5 Tools
 
 The project needs ngspice 45, Magic 8.3 with the sky130A PDK (read from
-`$PDK_ROOT`), OpenVAF, Tcl 8.6 with tcllib, GNU make and the `signoff`
-command, which is the project's sign-off and runs KLayout and netgen for DRC
-and LVS. Only a last line of SIGNOFF PASS is signed off. The datasheet's plots
+`$PDK_ROOT`), OpenVAF, Yosys (for the stub's test), Tcl 8.6 with tcllib,
+GNU make and the `signoff` command, which is the project's sign-off and
+runs KLayout and netgen for DRC and LVS. Only a last line of SIGNOFF PASS is signed off. The datasheet's plots
 need gnuplot, which `make datasheet` installs from Debian's `gnuplot-nox`
 where it is missing. The layout picture needs the klayout Python module of
 `$PYTHON_EXE`.
 
-## 5 Files
+## 6 Files
 
 | Folder | Contents |
 |--------|----------|
