@@ -22,7 +22,7 @@ corner.ff_hot  = ff_hot
 signoff_corner = $(or $(corner.$(CORNER)),$(error unknown CORNER '$(CORNER)': use tt, ss or ff))
 temperature = $(if $(TEMP),--at temp=$(TEMP))
 
-.PHONY: sim coldstart offset quiescent bias restart model mismatch mismatch-tally crossings sweep datasheet plots gnuplot layout lvs pex picture test unit signoff clean
+.PHONY: sim coldstart offset quiescent bias restart model mismatch mismatch-tally crossings sweep datasheet curves plots gnuplot layout lvs pex picture test unit signoff clean
 
 # ------------------------------------------------------------------------------
 # Benches
@@ -267,7 +267,7 @@ build/layout/%.gds: layout/%.tcl layout/common.tcl
 
 DATASHEET = build/datasheet
 RESULT    = $(DATASHEET)/odiode/spec
-PLOTS     = doc/transient.png doc/efficiency.png doc/coldstart.png doc/offset.png
+PLOTS     = doc/transient.png doc/efficiency.png doc/coldstart.png doc/offset.png doc/load.png doc/source.png
 
 datasheet: gnuplot model layout
 	rm -rf $(DATASHEET)
@@ -279,6 +279,7 @@ datasheet: gnuplot model layout
 	  tail -1 $(DATASHEET)/$$name.log; \
 	done
 	$(SIGNOFF) sim $(CONFIG) offset --corner tt --samples 300 --seed 0 --out $(DATASHEET)/offset > $(DATASHEET)/offset.log
+	$(MAKE) curves
 	$(MAKE) sweep
 	$(TCLSH) doc/plots/samples.tcl $(DATASHEET)/offset/spec/offset $(DATASHEET)/offset.dat
 	$(MAKE) plots
@@ -288,7 +289,57 @@ datasheet: gnuplot model layout
 	  -model $(RESULT)/model/tt_amp_2.75_rload_20000/command.log \
 	  -sweep build/sweep/sweep.csv -burst build/sweep/burst.csv -check build/sweep/check.csv \
 	  -sweeprun build/sweep/run.txt -failures build/sweep/failures.csv \
-	  -offset $(DATASHEET)/offset/spec/offset -report $(DATASHEET)/odiode_top/report.json
+	  -offset $(DATASHEET)/offset/spec/offset -report $(DATASHEET)/odiode_top/report.json \
+	  -load $(CURVES)/load.csv -source $(CURVES)/source.csv -lowest $(CURVES)/lowest.csv \
+	  -hold $(CURVES)/hold.csv
+
+# The datasheet's curves and tables against load, source and amplitude, and
+# the buffer's hold time, from runs of the extracted blocks at each corner's
+# own temperature. The load runs measure eight periods, as the light-load
+# rows do, because out moves too little in one period at 1 MOhm to tell
+# settling from drift. The amplitude search steps down by AMPLITUDE_STEP
+# from 2.0 V into 50 kOhm; a point there may print no figure, which counts
+# as not working. signoff sim's exit status also counts the sign-off's rows
+# that these points miss, such as 85 % efficiency at 1 MOhm, so it is not
+# taken; collect fails on any figure that a run other than the search's
+# left out.
+CURVES         = $(DATASHEET)/curves
+CURVE_CORNERS  = tt ss_cold ff_hot
+# each corner at its own temperature, in C
+CORNER_TEMPS   = tt:27 ss_cold:-20 ff_hot:85
+LOADS          = 5000,10000,20000,50000,100000,200000,500000,1000000
+SOURCES        = 1000,2000,3000,4000,5000
+AMPLITUDES     = 2.0,1.9,1.8,1.7,1.6,1.5,1.4,1.3,1.2,1.1,1.0
+AMPLITUDE_STEP = 0.1
+HOLD_VDD       = 1.6,1.8,2.0,2.2
+curve_runs     = $(foreach corner,$(CURVE_CORNERS),$(corner)=$(CURVES)/$(1)_$(corner))
+
+curves: model layout
+	rm -rf $(CURVES)
+	@mkdir -p $(CURVES)
+	for pair in $(CORNER_TEMPS); do \
+	  corner=$${pair%%:*}; temp=$${pair#*:}; \
+	  $(SIGNOFF) sim $(CONFIG) rectify --corner $$corner --samples 0 --at amp=2.75 --at rload=$(LOADS) \
+	    --at periods=8 --at temp=$$temp --out $(CURVES)/load_$$corner > $(CURVES)/load_$$corner.log 2>&1 || true; \
+	  $(SIGNOFF) sim $(CONFIG) rectify --corner $$corner --samples 0 --at amp=$(AMPLITUDES) --at rload=50000 \
+	    --at periods=1 --at temp=$$temp --out $(CURVES)/amplitude_$$corner > $(CURVES)/amplitude_$$corner.log 2>&1 || true; \
+	  $(SIGNOFF) sim $(CONFIG) quiescent --corner $$corner --samples 0 --at vdd=$(HOLD_VDD) --at temp=$$temp \
+	    --out $(CURVES)/hold_$$corner > $(CURVES)/hold_$$corner.log 2>&1 || true; \
+	done
+	$(SIGNOFF) sim $(CONFIG) rectify --corner tt --samples 0 --at amp=2.75 --at rload=20000 --at rsrc=$(SOURCES) \
+	  --at periods=1 --at temp=27 --out $(CURVES)/source_high > $(CURVES)/source_high.log 2>&1 || true
+	$(SIGNOFF) sim $(CONFIG) rectify --corner tt --samples 0 --at amp=2.0 --at rload=50000 --at rsrc=$(SOURCES) \
+	  --at periods=1 --at temp=27 --out $(CURVES)/source_low > $(CURVES)/source_low.log 2>&1 || true
+	$(TCLSH) measure/curves.tcl collect $(CURVES)/load.csv -params rload -figures "efficiency_pct vout_v" \
+	  $(call curve_runs,load)
+	$(TCLSH) measure/curves.tcl collect $(CURVES)/source.csv -params "amp rload rsrc" -figures efficiency_pct \
+	  tt=$(CURVES)/source_high tt=$(CURVES)/source_low
+	$(TCLSH) measure/curves.tcl collect $(CURVES)/amplitude.csv -params amp -figures "pulses reverse_pct" -optional \
+	  $(call curve_runs,amplitude)
+	$(TCLSH) measure/curves.tcl lowest $(CURVES)/amplitude.csv $(CURVES)/lowest.csv -step $(AMPLITUDE_STEP)
+	$(TCLSH) measure/curves.tcl collect $(CURVES)/quiescent.csv -params vdd -figures iq_ua \
+	  $(call curve_runs,hold)
+	$(TCLSH) measure/curves.tcl hold $(CURVES)/quiescent.csv $(CURVES)/hold.csv -cbuf 10e-6 -from 2.2 -to 1.6
 
 # the plots of the last datasheet runs
 plots:
@@ -296,6 +347,8 @@ plots:
 	$(GNUPLOT) -e "input='build/sweep/sweep.csv'; output='doc/efficiency.png'" doc/plots/efficiency.gp
 	$(GNUPLOT) -e "input='$(RESULT)/coldstart/tt/coldstart.dat'; output='doc/coldstart.png'" doc/plots/coldstart.gp
 	$(GNUPLOT) -e "input='$(DATASHEET)/offset.dat'; output='doc/offset.png'" doc/plots/offset.gp
+	$(GNUPLOT) -e "input='$(CURVES)/load.csv'; output='doc/load.png'" doc/plots/load.gp
+	$(GNUPLOT) -e "input='$(CURVES)/source.csv'; output='doc/source.png'" doc/plots/source.gp
 
 # gnuplot from Debian, where it is missing
 gnuplot:

@@ -24,11 +24,15 @@ namespace eval model {
     variable top         0.5
     variable held        0.02
 
-    # the locked point and the two points that show the model is not tuned to it
+    # the locked point, two points that show the model is not tuned to it, and
+    # the sleeping node's light loads, measured over eight periods as the
+    # light-load rows are
     variable points {
         {}      {}
         _light  {amp 2.0 rload 50k}
         _source {rsrc 5k}
+        _200k   {rload 200k periods 8}
+        _1meg   {rload 1meg periods 8}
     }
 }
 

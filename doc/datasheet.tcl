@@ -13,6 +13,10 @@ namespace eval sheet {
     variable sweep_header  {amp_v freq_hz efficiency_pct vout_v reverse_pct pulses}
     variable burst_header  {amp_v freq_hz lowest_v lowest_previous_v highest_v above_1v6}
     variable check_header  {amp_v freq_hz model_pct transistor_pct error_pts}
+    variable load_header   {corner rload efficiency_pct vout_v}
+    variable source_header {corner amp rload rsrc efficiency_pct}
+    variable lowest_header {corner lowest_v step_v below_v below_pulses below_reverse_pct}
+    variable hold_header   {corner iq_low_ua iq_high_ua hold_s}
 
     variable loss_terms {
         conduction_converter {Converter conduction}
@@ -710,6 +714,119 @@ proc sheet::check {path} {
             ([fixed $error_pts 2] points)."
 }
 
+# Efficiency and output power against load, a column of each a corner
+proc sheet::load_table {path} {
+    variable load_header
+    set corners {}
+    set cells [dict create]
+    set loads {}
+    foreach record [read_csv $path $load_header] {
+        set where [dict get $record line]
+        set corner [dict get $record corner]
+        set rload [number [dict get $record rload] $where]
+        set vout [number [dict get $record vout_v] $where]
+        if {$corner ni $corners} {
+            lappend corners $corner
+        }
+        if {$rload ni $loads} {
+            lappend loads $rload
+        }
+        dict set cells $corner $rload [list [fixed [number [dict get $record efficiency_pct] $where] 2] \
+                                          [figure [expr {$vout ** 2 / $rload * 1e6}]]]
+    }
+    set header {{Load (kOhm)}}
+    foreach corner $corners {
+        lappend header "$corner (%)"
+    }
+    foreach corner $corners {
+        lappend header "$corner (uW)"
+    }
+    set rows {}
+    foreach rload [lsort -real $loads] {
+        set row [list [figure [expr {$rload / 1000.0}]]]
+        foreach column {0 1} {
+            foreach corner $corners {
+                if {![dict exists $cells $corner $rload]} {
+                    fail "$path has no run at $corner and [figure $rload] Ohm"
+                }
+                lappend row [lindex [dict get $cells $corner $rload] $column]
+            }
+        }
+        lappend rows $row
+    }
+    table $header $rows
+}
+
+# Efficiency against source resistance, a column each locked point
+proc sheet::source_table {path} {
+    variable source_header
+    set points {}
+    set cells [dict create]
+    set sources {}
+    foreach record [read_csv $path $source_header] {
+        set where [dict get $record line]
+        set point "[fixed [number [dict get $record amp] $where] 2] V, [figure [expr {[number [dict get $record rload] $where] / 1000.0}]] kOhm (%)"
+        set rsrc [number [dict get $record rsrc] $where]
+        if {$point ni $points} {
+            lappend points $point
+        }
+        if {$rsrc ni $sources} {
+            lappend sources $rsrc
+        }
+        dict set cells $point $rsrc [fixed [number [dict get $record efficiency_pct] $where] 2]
+    }
+    set rows {}
+    foreach rsrc [lsort -real $sources] {
+        set row [list [figure [expr {$rsrc / 1000.0}]]]
+        foreach point $points {
+            if {![dict exists $cells $point $rsrc]} {
+                fail "$path has no run at $point and [figure $rsrc] Ohm"
+            }
+            lappend row [dict get $cells $point $rsrc]
+        }
+        lappend rows $row
+    }
+    table [list {Source (kOhm)} {*}$points] $rows
+}
+
+# The lowest working amplitude of each corner, and what the next step down
+# gives: its turn-ons and reverse charge, or no figure
+proc sheet::lowest_table {path} {
+    variable lowest_header
+    set rows {}
+    foreach record [read_csv $path $lowest_header] {
+        set where [dict get $record line]
+        set below [dict get $record below_v]
+        if {$below eq {}} {
+            set next {{} {search ended} {}}
+        } elseif {[dict get $record below_pulses] eq {}} {
+            set next [list [fixed [number $below $where] 2] {no figure} {no figure}]
+        } else {
+            set next [list [fixed [number $below $where] 2] \
+                          [figure [number [dict get $record below_pulses] $where]] \
+                          [figure [number [dict get $record below_reverse_pct] $where]]]
+        }
+        lappend rows [list [dict get $record corner] \
+                          [fixed [number [dict get $record lowest_v] $where] 2] \
+                          [fixed [number [dict get $record step_v] $where] 2] {*}$next]
+    }
+    table {Corner {Lowest (V)} {Step (V)} {Next step down (V)} {Turn-ons a period} {Reverse charge (%)}} $rows
+}
+
+# The buffer's hold time with the generator still
+proc sheet::hold_table {path} {
+    variable hold_header
+    set rows {}
+    foreach record [read_csv $path $hold_header] {
+        set where [dict get $record line]
+        lappend rows [list [dict get $record corner] \
+                          [fixed [number [dict get $record iq_low_ua] $where] 3] \
+                          [fixed [number [dict get $record iq_high_ua] $where] 3] \
+                          [fixed [number [dict get $record hold_s] $where] 2]]
+    }
+    table {Corner {Current at 1.6 V (uA)} {Current at 2.2 V (uA)} {Hold, 2.2 to 1.6 V (s)}} $rows
+}
+
 # A run record holds lines of "key: value", with command, commit and date.
 proc sheet::record {path} {
     set fields [dict create]
@@ -785,6 +902,10 @@ proc sheet::assemble {template inputs} {
             AREA {lappend lines [area [input $inputs report] odiode]}
             CHECK {lappend lines [check [input $inputs check]]}
             FAILURES {lappend lines [failures [input $inputs failures]]}
+            LOAD   {lappend lines [load_table [input $inputs load]]}
+            SOURCE {lappend lines [source_table [input $inputs source]]}
+            LOWEST {lappend lines [lowest_table [input $inputs lowest]]}
+            HOLD   {lappend lines [hold_table [input $inputs hold]]}
             default {
                 fail "template line $line_number: unknown placeholder @$name@"
             }
@@ -821,7 +942,7 @@ proc sheet::main {arguments} {
                 dict lappend inputs values $name $path
             }
             -loss - -sweep - -model - -burst - -check - -run - -sweeprun - -failures - -offset -
-            -report {
+            -report - -load - -source - -lowest - -hold {
                 dict set inputs [string range $argument 1 end] $value
             }
             default {
@@ -831,7 +952,7 @@ proc sheet::main {arguments} {
     }
     if {[llength $positional] != 2} {
         fail "usage: tclsh datasheet.tcl TEMPLATE OUTPUT \[-values NAME=PATH ...\]\
-              \[-loss|-sweep|-model|-burst|-check|-run|-sweeprun|-failures|-offset|-report PATH ...\]"
+              \[-loss|-sweep|-model|-burst|-check|-run|-sweeprun|-failures|-offset|-report|-load|-source|-lowest|-hold PATH ...\]"
     }
     lassign $positional template output
 

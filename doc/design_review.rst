@@ -142,7 +142,7 @@ table.
      - Budget corrected; reverse flow is charged against the input energy.
      - The loss bench splits the transistor run at tt into block energies
        taken at every block port, and the row loss_closure holds their sum
-       to the input within 0.5 %. The datasheet's loss budget (section 11)
+       to the input within 0.5 %. The datasheet's loss budget (section 12)
        is made from that run; on commit 920b81e the terms add up to the
        input within 0.00 % of it.
    * - DR9

@@ -389,5 +389,80 @@ test datasheet-6.10 {a report without the top's area fails} -body {
     sheet::area [write_file [file join $scratch report.json] {{"figures": {"bias.area_um2": 1294.07}}}] odiode
 } -returnCodes error -match glob -result {*report.json has no area of odiode}
 
+# ------------------------------------------------------------------------------
+# Curves against load, source and amplitude, and the hold time
+# ------------------------------------------------------------------------------
+
+test datasheet-7.1 {efficiency and output power against load, a column each corner} -body {
+    sheet::load_table [write_file [file join $scratch load.csv] \
+"corner,rload,efficiency_pct,vout_v
+tt,5000,90.123,2.0
+tt,20000,95.958,2.2256
+ff_hot,5000,91.5,1.9
+ff_hot,20000,95.448,2.2199
+"]
+} -result {===========  ======  ==========  =======  ===========
+Load (kOhm)  tt (%)  ff_hot (%)  tt (uW)  ff_hot (uW)
+===========  ======  ==========  =======  ===========
+5             90.12       91.50      800          722
+20            95.96       95.45    247.7        246.4
+===========  ======  ==========  =======  ===========}
+
+test datasheet-7.2 {a corner without a run at a load fails} -body {
+    sheet::load_table [write_file [file join $scratch load.csv] \
+"corner,rload,efficiency_pct,vout_v
+tt,5000,90.123,2.0
+ff_hot,20000,95.448,2.2199
+"]
+} -returnCodes error -match glob -result {*has no run at ff_hot and 5000 Ohm}
+
+test datasheet-7.3 {efficiency against source resistance, a column each locked point} -body {
+    sheet::source_table [write_file [file join $scratch source.csv] \
+"corner,amp,rload,rsrc,efficiency_pct
+tt,2.75,20000,1000,95.958
+tt,2.75,20000,5000,92.1
+tt,2.0,50000,1000,95.0
+tt,2.0,50000,5000,90.25
+"]
+} -result {=============  ===================  ===================
+Source (kOhm)  2.75 V, 20 kOhm (%)  2.00 V, 50 kOhm (%)
+=============  ===================  ===================
+1                            95.96                95.00
+5                            92.10                90.25
+=============  ===================  ===================}
+
+test datasheet-7.4 {the lowest amplitude, with a figure, no figure or an ended search below it} -body {
+    sheet::lowest_table [write_file [file join $scratch lowest.csv] \
+"corner,lowest_v,step_v,below_v,below_pulses,below_reverse_pct
+tt,1.3,0.1,1.2,1,0.0123
+ss_cold,1.5,0.1,1.4,,
+ff_hot,1.0,0.1,,,
+"]
+} -result {=======  ==========  ========  ==================  =================  ==================
+Corner   Lowest (V)  Step (V)  Next step down (V)  Turn-ons a period  Reverse charge (%)
+=======  ==========  ========  ==================  =================  ==================
+tt             1.30      0.10                1.20  1                  0.0123
+ss_cold        1.50      0.10                1.40  no figure          no figure
+ff_hot         1.00      0.10                      search ended
+=======  ==========  ========  ==================  =================  ==================}
+
+test datasheet-7.5 {the hold time with the currents at both ends} -body {
+    sheet::hold_table [write_file [file join $scratch hold.csv] \
+"corner,iq_low_ua,iq_high_ua,hold_s
+tt,0.60006,0.65507,9.521
+"]
+} -result {======  =====================  =====================  ======================
+Corner  Current at 1.6 V (uA)  Current at 2.2 V (uA)  Hold, 2.2 to 1.6 V (s)
+======  =====================  =====================  ======================
+tt                      0.600                  0.655                    9.52
+======  =====================  =====================  ======================}
+
+test datasheet-7.6 {a hold table with a garbled number fails} -body {
+    sheet::hold_table [write_file [file join $scratch hold.csv] \
+"corner,iq_low_ua,iq_high_ua,hold_s
+tt,0.6,0.65,nine
+"]
+} -returnCodes error -match glob -result {*'nine' is no number}
+
 file delete -force $scratch
 cleanupTests

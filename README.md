@@ -216,9 +216,17 @@ of CI, written to `build/sweep`):
 
     make sweep
 
+The datasheet's curves and tables against load (5 kOhm to 1 MOhm at tt,
+ss_cold and ff_hot), source resistance (1 to 5 kOhm at tt, both locked
+points) and amplitude (the lowest working amplitude of each corner), and the
+buffer's hold time with the generator still, come from runs of the extracted
+blocks written to `build/datasheet/curves`:
+
+    make curves
+
 The datasheet `doc/datasheet.rst` and its plots are made afresh from the
-three sign-off runs, 300 offset samples and the sweep, all on one commit
-(about a quarter of an hour on 8 cores):
+three sign-off runs, 300 offset samples, the curves and the sweep, all on
+one commit (about half an hour on 8 cores):
 
     make datasheet
 
@@ -256,8 +264,8 @@ fixed-seed mismatch samples of the comparator, with mean and sigma),
 The project needs ngspice 45, Magic 8.3 with the sky130A PDK (read from
 `$PDK_ROOT`), OpenVAF, Yosys (for the stub's test), Tcl 8.6 with tcllib,
 GNU make and the `signoff` command, which is the project's sign-off and
-runs KLayout and netgen for DRC and LVS. Only a last line of SIGNOFF PASS is signed off. The datasheet's plots
-need gnuplot, which `make datasheet` installs from Debian's `gnuplot-nox`
+runs KLayout and netgen for DRC and LVS. Only a last line of SIGNOFF PASS
+is signed off. The datasheet's plots need gnuplot, which `make datasheet` installs from Debian's `gnuplot-nox`
 where it is missing. The layout picture needs the klayout Python module of
 `$PYTHON_EXE`.
 
