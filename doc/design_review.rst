@@ -615,8 +615,8 @@ samples below zero.
 ================================
 
 The review of the drawn and extracted rectifier found the faults in the
-following table. RV7, RV9, RV10 and RV11 belong to later work and are not
-listed yet.
+following table. RV7, RV9 and RV11 belong to later work and are not listed
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -664,6 +664,22 @@ listed yet.
        v_start_v = 1.099 V (``signoff sim signoff/odiode.toml model
        --corner tt`` on the tree of commit ed4aecf), and so does the
        datasheet (``make datasheet`` on commit 4e68683).
+   * - RV10
+     - Below the amplitude range the rectifier can hold the switch on and
+       conduct backwards: at tt, 1.2 V, 100 kOhm the start-up hold kept the
+       switch on with out near 1.0 V (31.6 % reverse charge), and at
+       ss_cold, 1.4 V, 50 kOhm it never turned on (13.4 %).
+     - minor
+     - The datasheet states the lowest working amplitude of every corner
+       and what the rectifier does below it.
+     - ``make curves`` (run by ``make datasheet`` in a clean clone of
+       commit fab399b) searches down from 2.0 V in steps of 0.1 V into
+       50 kOhm: the lowest amplitude with two turn-ons a period and at most
+       5 % reverse charge is 1.40 V at tt, 1.60 V at ss_cold and 1.20 V at
+       ff_hot. One step below, the switch never turns on and 23.95, 31.18
+       and 22.11 % of the forward charge flows back, all of it while the
+       gate rests low, with out at 1.05, 1.23 and 0.87 V (datasheet,
+       section 8).
 
 5. Findings on the plan's section 8
 ===================================

@@ -51,8 +51,10 @@ by Magic with capacitance only and wired by the schematic top level
 run on the same extracted blocks, and the model rows compare the Verilog-A
 model, calibrated on those blocks, with them. All figures in this section
 come from one `make datasheet` run, which makes the three sign-off runs, in
-a clean clone of commit 4e68683 with an empty HOME on 2026-12-23
-(`spec/values.csv` of each), the run that made the datasheet.
+a clean clone of commit fab399b with an empty HOME on 2026-12-23
+(`spec/values.csv` of each), the run that made the datasheet; an earlier
+run on commit 4e68683, whose circuits and benches are the same, gave the
+same figures.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
@@ -90,6 +92,7 @@ loss budget to the input energy.
 | loss_closure | -0.5 to 0.5 % | -7.2e-11 % | tt amp=2.75 rload=20000 | met |
 | model_agreement_light | -3 to 3 points | 0.165 points | tt, 2.0 V peak, 50 kOhm | met |
 | model_agreement_source | -3 to 3 points | 0.0456 points | tt, 2.75 V peak behind 5 kOhm | met |
+| model_agreement_200k | -1 to 1 points | -0.419 points | tt, 2.75 V peak, 200 kOhm | met |
 | model_turnoff_trip | at least 0 mV | 2.52 mV | tt amp=2.75 rload=20000 | met |
 
 The drawn blocks and the drawn top level are signed off in their own
@@ -111,12 +114,11 @@ The sign-off prints SIGNOFF PASS for `signoff/odiode.toml`,
 `signoff/odiode_blocks.toml` and `signoff/odiode_top.toml` in that run. The
 planted faults are caught: an opened bias start-up leg and a comparator sink
 string left out (which moves the model's fitted turn-off trip to -5.2 mV and
-fails model_turnoff_trip) in the rectifier, and a contact row left out of the
-pass switch in the blocks; the top level had none. Since that run, the top
-level's configuration also judges the LEF abstract (signoff's `lef` check)
-and has a planted fault of its own, a probe label made a LEF pin. Only a
-last line of SIGNOFF PASS is signed off. `signoff/pending`, which `make test` prints after
-the three runs, holds items of the project's own that are not met or not
+fails model_turnoff_trip) in the rectifier, a contact row left out of the
+pass switch in the blocks, and a probe label made a LEF pin in the top
+level, whose configuration also judges the LEF abstract (signoff's `lef`
+check). Only a last line of SIGNOFF PASS is signed off. `signoff/pending`,
+which `make test` prints after the three runs, holds items of the project's own that are not met or not
 built. Under 30-sample mismatch of the extracted blocks, one run of 180 at
 a 1 MOhm load (ss_cold, 2.75 V) returns 7.88 % of its forward charge
 against 5 % (design review, section 3, and failure note 16), while up to a
