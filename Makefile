@@ -291,7 +291,7 @@ datasheet: gnuplot model layout
 	  -sweeprun build/sweep/run.txt -failures build/sweep/failures.csv \
 	  -offset $(DATASHEET)/offset/spec/offset -report $(DATASHEET)/odiode_top/report.json \
 	  -load $(CURVES)/load.csv -source $(CURVES)/source.csv -lowest $(CURVES)/lowest.csv \
-	  -hold $(CURVES)/hold.csv
+	  -hold $(CURVES)/hold.csv -burstcheck build/sweep/burst_check.csv
 
 # The datasheet's curves and tables against load, source and amplitude, and
 # the buffer's hold time, from runs of the extracted blocks at each corner's

@@ -17,6 +17,7 @@ namespace eval sheet {
     variable source_header {corner amp rload rsrc efficiency_pct}
     variable lowest_header {corner lowest_v step_v below_v below_pulses below_reverse_pct}
     variable hold_header   {corner iq_low_ua iq_high_ua hold_s}
+    variable burst_check_header {amp_v freq_hz model_lowest_v transistor_lowest_v error_mv}
 
     variable loss_terms {
         conduction_converter {Converter conduction}
@@ -827,6 +828,24 @@ proc sheet::hold_table {path} {
     table {Corner {Current at 1.6 V (uA)} {Current at 2.2 V (uA)} {Hold, 2.2 to 1.6 V (s)}} $rows
 }
 
+# One burst on the transistors against the model, in a sentence
+proc sheet::burst_check {path} {
+    variable burst_check_header
+    set records [read_csv $path $burst_check_header]
+    if {[llength $records] != 1} {
+        fail "$path holds [llength $records] burst checks, not one"
+    }
+    set record [lindex $records 0]
+    set where [dict get $record line]
+    foreach name $burst_check_header {
+        set $name [number [dict get $record $name] $where]
+    }
+    return "One burst on the transistors at [fixed $amp_v 2] V peak and [figure $freq_hz] Hz,\
+            from the buffer preset to 0.9 times the amplitude, takes the buffer down to\
+            [fixed $transistor_lowest_v 3] V, against [fixed $model_lowest_v 3] V on the model\
+            ([fixed $error_mv 1] mV)."
+}
+
 # A run record holds lines of "key: value", with command, commit and date.
 proc sheet::record {path} {
     set fields [dict create]
@@ -906,6 +925,7 @@ proc sheet::assemble {template inputs} {
             SOURCE {lappend lines [source_table [input $inputs source]]}
             LOWEST {lappend lines [lowest_table [input $inputs lowest]]}
             HOLD   {lappend lines [hold_table [input $inputs hold]]}
+            BURST_CHECK {lappend lines [burst_check [input $inputs burstcheck]]}
             default {
                 fail "template line $line_number: unknown placeholder @$name@"
             }
@@ -942,7 +962,7 @@ proc sheet::main {arguments} {
                 dict lappend inputs values $name $path
             }
             -loss - -sweep - -model - -burst - -check - -run - -sweeprun - -failures - -offset -
-            -report - -load - -source - -lowest - -hold {
+            -report - -load - -source - -lowest - -hold - -burstcheck {
                 dict set inputs [string range $argument 1 end] $value
             }
             default {
@@ -952,7 +972,7 @@ proc sheet::main {arguments} {
     }
     if {[llength $positional] != 2} {
         fail "usage: tclsh datasheet.tcl TEMPLATE OUTPUT \[-values NAME=PATH ...\]\
-              \[-loss|-sweep|-model|-burst|-check|-run|-sweeprun|-failures|-offset|-report|-load|-source|-lowest|-hold PATH ...\]"
+              \[-loss|-sweep|-model|-burst|-check|-run|-sweeprun|-failures|-offset|-report|-load|-source|-lowest|-hold|-burstcheck PATH ...\]"
     }
     lassign $positional template output
 

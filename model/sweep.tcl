@@ -17,6 +17,9 @@ namespace eval sweep {
 
     # transistor run at the slowest frequency
     variable check       {2.75 50}
+
+    # one burst on the transistors and on the model, from the same preset
+    variable burst_check {2.75 500}
 }
 
 proc sweep::fail {message} {
@@ -73,6 +76,7 @@ proc sweep::main {calibration output} {
     variable burst_count
     variable floor
     variable check
+    variable burst_check
     set calibration [file normalize $calibration]
     set output [file normalize $output]
 
@@ -114,6 +118,16 @@ proc sweep::main {calibration output} {
             @STOP@ [format %.6g $stop] @LAST@ [format %.6g [expr {$stop - 0.1}]] \
             @PREVIOUS@ [format %.6g [expr {$stop - 0.2}]]]]
         lappend jobs [list $name [file join $output $name] burst $text {}]
+    }
+
+    # one burst on each side of the model
+    lassign $burst_check check_burst_amplitude check_burst_frequency
+    foreach {side side_dut} [list model $dut transistor [model::transistor_dut $header $netlist]] {
+        set text [model::fixture burst [list \
+            @DUT@ $side_dut @AMP@ $check_burst_amplitude @FREQ@ $check_burst_frequency \
+            @PRESET@ [format %.4g [expr {0.9 * $check_burst_amplitude}]] @FIRST@ 0.05 \
+            @STOP@ 0.15 @LAST@ 0.05 @PREVIOUS@ 0]]
+        lappend jobs [list burst_check_$side [file join $output burst_check_$side] burst $text {}]
     }
 
     set results [run_all $jobs]
@@ -194,6 +208,29 @@ proc sweep::main {calibration output} {
     }
     write_csv [file join $output check.csv] \
         {amp_v freq_hz model_pct transistor_pct error_pts} [list $row]
+
+    # one burst, model against transistors
+    set row [list $check_burst_amplitude $check_burst_frequency]
+    foreach side {model transistor} {
+        set message [dict get $results burst_check_$side]
+        if {$message eq {} && [catch {measured [file join $output burst_check_$side burst.log] lowest} lowest]} {
+            set message $lowest
+        }
+        if {$message ne {}} {
+            lappend failures "burst_check_$side: $message"
+            set lowest failed
+        } else {
+            set lowest [format %.4f $lowest]
+        }
+        lappend row $lowest
+    }
+    if {[string is double -strict [lindex $row 2]] && [string is double -strict [lindex $row 3]]} {
+        lappend row [format %.1f [expr {1e3 * ([lindex $row 2] - [lindex $row 3])}]]
+    } else {
+        lappend row failed
+    }
+    write_csv [file join $output burst_check.csv] \
+        {amp_v freq_hz model_lowest_v transistor_lowest_v error_mv} [list $row]
 
     write_csv [file join $output failures.csv] {failure} [lmap failure $failures {
         list [string map {, ;} $failure]

@@ -464,5 +464,19 @@ tt,0.6,0.65,nine
 "]
 } -returnCodes error -match glob -result {*'nine' is no number}
 
+test datasheet-7.7 {one burst on the transistors against the model} -body {
+    sheet::burst_check [write_file [file join $scratch burst_check.csv] \
+"amp_v,freq_hz,model_lowest_v,transistor_lowest_v,error_mv
+2.75,500,2.3012,2.2987,2.5
+"]
+} -result {One burst on the transistors at 2.75 V peak and 500 Hz, from the buffer preset to 0.9 times the amplitude, takes the buffer down to 2.299 V, against 2.301 V on the model (2.5 mV).}
+
+test datasheet-7.8 {a failed burst check fails} -body {
+    sheet::burst_check [write_file [file join $scratch burst_check.csv] \
+"amp_v,freq_hz,model_lowest_v,transistor_lowest_v,error_mv
+2.75,500,2.3012,failed,failed
+"]
+} -returnCodes error -match glob -result {*'failed' is no number}
+
 file delete -force $scratch
 cleanupTests
