@@ -196,6 +196,16 @@ proc model::comparator_runs {folder header netlist} {
 # Main
 # ------------------------------------------------------------------------------
 
+# The time that a cold-start log's meas line gives, which must be found
+proc model::start_time {log} {
+    foreach line [split [deck::read_text $log] \n] {
+        if {[regexp {^start_s\s*=\s*(\S+)} $line -> value] && [string is double -strict $value]} {
+            return $value
+        }
+    }
+    fail "[file tail [file dirname $log]]: out did not reach 1.6 V, see $log"
+}
+
 proc model::main {} {
     variable points
     set header [setting SIGNOFF_HEADER]
@@ -213,6 +223,9 @@ proc model::main {} {
                       -params [dict merge $locked $overrides]]
         lappend pipes $suffix $folder [start $folder rectify $text]
     }
+    set cold_folder [file join $directory transistor_coldstart]
+    set cold_pipe [start $cold_folder coldstart \
+                       [fixture coldstart [list @DUT@ [transistor_dut $header $netlist]]]]
 
     # block runs and fit
     set parameters [static_runs [file join $directory blocks] $header $netlist $vdd $temperature]
@@ -235,6 +248,13 @@ proc model::main {} {
         finish $pipe $folder rectify {rectify.dat}
         dict set results transistor$suffix [efficiency $folder]
     }
+
+    # cold start of the fitted model against the transistors
+    set folder [file join $directory model_coldstart]
+    run $folder coldstart [fixture coldstart [list @DUT@ [model_dut $header [model_card $parameters]]]] {}
+    set cold_model [start_time [file join $folder coldstart.log]]
+    finish $cold_pipe $cold_folder coldstart {}
+    set cold_transistor [start_time [file join $cold_folder coldstart.log]]
 
     # figures
     set lines {}
@@ -269,6 +289,9 @@ proc model::main {} {
         lappend lines vt_${side}_v [dict get $parameters vt_$side]
         lappend lines fit_miss_${side}_pct [expr {100 * [dict get $parameters worst_$side]}]
     }
+    lappend lines coldstart_model_ms [expr {1e3 * $cold_model}]
+    lappend lines coldstart_transistor_ms [expr {1e3 * $cold_transistor}]
+    lappend lines coldstart_error_pct [expr {100 * ($cold_model / $cold_transistor - 1)}]
     set level [dict get $results transistor vout_v]
     lappend lines trip_off_mv [expr {1e3 * ([dict get $parameters trip_off_0]
                                             + [dict get $parameters trip_off_1] * $level)}]

@@ -212,7 +212,8 @@ which every simulation of the sign-off loads:
 
 The sign-off's model bench fits the model to runs of the extracted blocks at
 tt and compares it with the transistors in the rectify bench at five points,
-two of them the sleeping node's 200 kOhm and 1 MOhm loads. The model then
+two of them the sleeping node's 200 kOhm and 1 MOhm loads, and in a cold
+start from an empty buffer. The model then
 sweeps amplitude and frequency and feeds a duty-cycled sensor node, with one
 transistor run at 50 Hz and one burst on the transistors as checks (about 5
 minutes, not part of CI, written to `build/sweep`):
