@@ -51,10 +51,10 @@ by Magic with capacitance only and wired by the schematic top level
 run on the same extracted blocks, and the model rows compare the Verilog-A
 model, calibrated on those blocks, with them. All figures in this section
 come from one `make datasheet` run, which makes the three sign-off runs, in
-a clean clone of commit fab399b with an empty HOME on 2026-12-23
-(`spec/values.csv` of each), the run that made the datasheet; an earlier
-run on commit 4e68683, whose circuits and benches are the same, gave the
-same figures.
+a clean clone of commit d9b43e4 with an empty HOME on 2026-12-23
+(`spec/values.csv` of each), the run that made the datasheet; earlier runs
+on commits 4e68683 and fab399b, whose circuits are the same, gave the same
+figures for the rows that they had.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
@@ -93,6 +93,7 @@ loss budget to the input energy.
 | model_agreement_light | -3 to 3 points | 0.165 points | tt, 2.0 V peak, 50 kOhm | met |
 | model_agreement_source | -3 to 3 points | 0.0456 points | tt, 2.75 V peak behind 5 kOhm | met |
 | model_agreement_200k | -1 to 1 points | -0.419 points | tt, 2.75 V peak, 200 kOhm | met |
+| model_coldstart | -20 to 20 % | -0.215 % | tt, 2.0 V peak, 168 Hz, 2.05 kOhm, 100 nF | met |
 | model_turnoff_trip | at least 0 mV | 2.52 mV | tt amp=2.75 rload=20000 | met |
 
 The drawn blocks and the drawn top level are signed off in their own
