@@ -699,20 +699,45 @@ proc sheet::burst {path} {
                {Highest (V)} {Above 1.6 V}} $rows
 }
 
-proc sheet::check {path} {
-    variable check_header
-    set records [read_csv $path $check_header]
+# The one record of a table whose fields are all numbers, as a dict
+proc sheet::single_record {path header what} {
+    set records [read_csv $path $header]
     if {[llength $records] != 1} {
-        fail "$path holds [llength $records] checks, not one"
+        fail "$path holds [llength $records] $what, not one"
     }
     set record [lindex $records 0]
     set where [dict get $record line]
-    foreach name $check_header {
-        set $name [number [dict get $record $name] $where]
+    set numbers [dict create]
+    foreach name $header {
+        dict set numbers $name [number [dict get $record $name] $where]
     }
+    return $numbers
+}
+
+proc sheet::check {path} {
+    variable check_header
+    set numbers [single_record $path $check_header checks]
+    dict with numbers {}
     return "A transistor run at [fixed $amp_v 2] V peak and [figure $freq_hz] Hz gives\
             [fixed $transistor_pct 2] %, against [fixed $model_pct 2] % from the model\
             ([fixed $error_pts 2] points)."
+}
+
+# A table of cells[column][key], a row each key in ohm, sorted and given in
+# kOhm; every column must hold every key
+proc sheet::grid {path first columns keys cells} {
+    set rows {}
+    foreach key [lsort -real -unique $keys] {
+        set row [list [figure [expr {$key / 1000.0}]]]
+        foreach column $columns {
+            if {![dict exists $cells $column $key]} {
+                fail "$path has no run for $column at [figure $key] Ohm"
+            }
+            lappend row [dict get $cells $column $key]
+        }
+        lappend rows $row
+    }
+    table [list $first {*}$columns] $rows
 }
 
 # Efficiency and output power against load, a column of each a corner
@@ -729,33 +754,13 @@ proc sheet::load_table {path} {
         if {$corner ni $corners} {
             lappend corners $corner
         }
-        if {$rload ni $loads} {
-            lappend loads $rload
-        }
-        dict set cells $corner $rload [list [fixed [number [dict get $record efficiency_pct] $where] 2] \
-                                          [figure [expr {$vout ** 2 / $rload * 1e6}]]]
+        lappend loads $rload
+        dict set cells "$corner (%)" $rload [fixed [number [dict get $record efficiency_pct] $where] 2]
+        dict set cells "$corner (uW)" $rload [figure [expr {$vout ** 2 / $rload * 1e6}]]
     }
-    set header {{Load (kOhm)}}
-    foreach corner $corners {
-        lappend header "$corner (%)"
-    }
-    foreach corner $corners {
-        lappend header "$corner (uW)"
-    }
-    set rows {}
-    foreach rload [lsort -real $loads] {
-        set row [list [figure [expr {$rload / 1000.0}]]]
-        foreach column {0 1} {
-            foreach corner $corners {
-                if {![dict exists $cells $corner $rload]} {
-                    fail "$path has no run at $corner and [figure $rload] Ohm"
-                }
-                lappend row [lindex [dict get $cells $corner $rload] $column]
-            }
-        }
-        lappend rows $row
-    }
-    table $header $rows
+    set columns [concat [lmap corner $corners {string cat $corner " (%)"}] \
+                        [lmap corner $corners {string cat $corner " (uW)"}]]
+    grid $path {Load (kOhm)} $columns $loads $cells
 }
 
 # Efficiency against source resistance, a column each locked point
@@ -766,28 +771,16 @@ proc sheet::source_table {path} {
     set sources {}
     foreach record [read_csv $path $source_header] {
         set where [dict get $record line]
-        set point "[fixed [number [dict get $record amp] $where] 2] V, [figure [expr {[number [dict get $record rload] $where] / 1000.0}]] kOhm (%)"
+        set point "[fixed [number [dict get $record amp] $where] 2] V,\
+                   [figure [expr {[number [dict get $record rload] $where] / 1000.0}]] kOhm (%)"
         set rsrc [number [dict get $record rsrc] $where]
         if {$point ni $points} {
             lappend points $point
         }
-        if {$rsrc ni $sources} {
-            lappend sources $rsrc
-        }
+        lappend sources $rsrc
         dict set cells $point $rsrc [fixed [number [dict get $record efficiency_pct] $where] 2]
     }
-    set rows {}
-    foreach rsrc [lsort -real $sources] {
-        set row [list [figure [expr {$rsrc / 1000.0}]]]
-        foreach point $points {
-            if {![dict exists $cells $point $rsrc]} {
-                fail "$path has no run at $point and [figure $rsrc] Ohm"
-            }
-            lappend row [dict get $cells $point $rsrc]
-        }
-        lappend rows $row
-    }
-    table [list {Source (kOhm)} {*}$points] $rows
+    grid $path {Source (kOhm)} $points $sources $cells
 }
 
 # The lowest working amplitude of each corner, and what the next step down
@@ -831,15 +824,8 @@ proc sheet::hold_table {path} {
 # One burst on the transistors against the model, in a sentence
 proc sheet::burst_check {path} {
     variable burst_check_header
-    set records [read_csv $path $burst_check_header]
-    if {[llength $records] != 1} {
-        fail "$path holds [llength $records] burst checks, not one"
-    }
-    set record [lindex $records 0]
-    set where [dict get $record line]
-    foreach name $burst_check_header {
-        set $name [number [dict get $record $name] $where]
-    }
+    set numbers [single_record $path $burst_check_header {burst checks}]
+    dict with numbers {}
     return "One burst on the transistors at [fixed $amp_v 2] V peak and [figure $freq_hz] Hz,\
             from the buffer preset to 0.9 times the amplitude, takes the buffer down to\
             [fixed $transistor_lowest_v 3] V, against [fixed $model_lowest_v 3] V on the model\

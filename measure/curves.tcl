@@ -14,6 +14,8 @@
 #       the time for the buffer to fall from one voltage to the other on the
 #       quiescent current, from a collect table of vdd and iq_ua
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches deck.tcl]
+
 namespace eval curves {
     variable number_form {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
     # most reverse charge, in %, at which a point still works
@@ -22,14 +24,10 @@ namespace eval curves {
 }
 
 proc curves::read_text {path} {
-    if {[catch {open $path r} stream]} {
-        error "cannot read $path"
-    }
-    set text [read $stream]
-    close $stream
-    return $text
+    deck::read_text $path
 }
 
+# A number of a table or log; scan, because expr reads a leading zero as octal
 proc curves::number {text where} {
     variable number_form
     if {![regexp $number_form $text]} {

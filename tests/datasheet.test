@@ -414,7 +414,7 @@ test datasheet-7.2 {a corner without a run at a load fails} -body {
 tt,5000,90.123,2.0
 ff_hot,20000,95.448,2.2199
 "]
-} -returnCodes error -match glob -result {*has no run at ff_hot and 5000 Ohm}
+} -returnCodes error -match glob -result {*has no run for ff_hot (%) at 5000 Ohm}
 
 test datasheet-7.3 {efficiency against source resistance, a column each locked point} -body {
     sheet::source_table [write_file [file join $scratch source.csv] \
