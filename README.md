@@ -278,11 +278,11 @@ where it is missing. The layout picture needs the klayout Python module of
 
 | Folder | Contents |
 |--------|----------|
-| cells | one subcircuit a block, and the top `odiode` |
-| layout | one Magic Tcl script a block, the top level and their shared procedures |
+| cells | one subcircuit a block, the top `odiode`, and its Verilog stub |
+| layout | one Magic Tcl script a block, the top level, its LEF abstract and their shared procedures |
 | benches | ngspice decks, one a bench, and the model and loss benches |
 | model | the Verilog-A model, its fits, fixtures and sweep |
-| measure | Tcl reductions of the bench waveforms |
+| measure | Tcl reductions of the bench waveforms, and of run folders into the datasheet's curves |
 | tests | tcltest cases, their waveforms and the planted faults |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | doc | datasheet and its generator, design review, failure notes, plots and their generators |
