@@ -55,12 +55,9 @@ proc sheet::read_file {path} {
 }
 
 proc sheet::number {text where} {
-    variable number_form
-    if {![regexp $number_form $text]} {
-        fail "$where: '$text' is no number"
+    if {[catch {samples::number $text $where} value]} {
+        fail $value
     }
-    # scan, because expr reads a leading zero as octal
-    scan $text %g value
     return $value
 }
 
@@ -723,9 +720,27 @@ proc sheet::check {path} {
             ([fixed $error_pts 2] points)."
 }
 
-# A table of cells[column][key], a row each key in ohm, sorted and given in
-# kOhm; every column must hold every key
-proc sheet::grid {path first columns keys cells} {
+# A table with a row each key, a value in ohm given in kOhm, from the records
+# of a CSV: key_name names the key's field, and cells_of, a lambda of the
+# record and its place, gives a dict of column to cell. Columns keep the
+# order in which they first come, unless arrange, a lambda of the columns,
+# orders them. Every column must hold every key.
+proc sheet::grid_table {path header first key_name cells_of {arrange {{columns} {set columns}}}} {
+    set columns {}
+    set keys {}
+    set cells [dict create]
+    foreach record [read_csv $path $header] {
+        set where [dict get $record line]
+        set key [number [dict get $record $key_name] $where]
+        lappend keys $key
+        dict for {column cell} [apply $cells_of $record $where] {
+            if {$column ni $columns} {
+                lappend columns $column
+            }
+            dict set cells $column $key $cell
+        }
+    }
+    set columns [apply $arrange $columns]
     set rows {}
     foreach key [lsort -real -unique $keys] {
         set row [list [figure [expr {$key / 1000.0}]]]
@@ -740,47 +755,29 @@ proc sheet::grid {path first columns keys cells} {
     table [list $first {*}$columns] $rows
 }
 
-# Efficiency and output power against load, a column of each a corner
+# Efficiency and output power against load, a column of each a corner, the
+# efficiencies first
 proc sheet::load_table {path} {
     variable load_header
-    set corners {}
-    set cells [dict create]
-    set loads {}
-    foreach record [read_csv $path $load_header] {
-        set where [dict get $record line]
+    grid_table $path $load_header {Load (kOhm)} rload {{record where} {
         set corner [dict get $record corner]
         set rload [number [dict get $record rload] $where]
         set vout [number [dict get $record vout_v] $where]
-        if {$corner ni $corners} {
-            lappend corners $corner
-        }
-        lappend loads $rload
-        dict set cells "$corner (%)" $rload [fixed [number [dict get $record efficiency_pct] $where] 2]
-        dict set cells "$corner (uW)" $rload [figure [expr {$vout ** 2 / $rload * 1e6}]]
-    }
-    set columns [concat [lmap corner $corners {string cat $corner " (%)"}] \
-                        [lmap corner $corners {string cat $corner " (uW)"}]]
-    grid $path {Load (kOhm)} $columns $loads $cells
+        dict create "$corner (%)" [fixed [number [dict get $record efficiency_pct] $where] 2] \
+                    "$corner (uW)" [figure [expr {$vout ** 2 / $rload * 1e6}]]
+    } ::sheet} {{columns} {
+        concat [lsearch -all -inline $columns {* (%)}] [lsearch -all -inline $columns {* (uW)}]
+    }}
 }
 
 # Efficiency against source resistance, a column each locked point
 proc sheet::source_table {path} {
     variable source_header
-    set points {}
-    set cells [dict create]
-    set sources {}
-    foreach record [read_csv $path $source_header] {
-        set where [dict get $record line]
+    grid_table $path $source_header {Source (kOhm)} rsrc {{record where} {
         set point "[fixed [number [dict get $record amp] $where] 2] V,\
                    [figure [expr {[number [dict get $record rload] $where] / 1000.0}]] kOhm (%)"
-        set rsrc [number [dict get $record rsrc] $where]
-        if {$point ni $points} {
-            lappend points $point
-        }
-        lappend sources $rsrc
-        dict set cells $point $rsrc [fixed [number [dict get $record efficiency_pct] $where] 2]
-    }
-    grid $path {Source (kOhm)} $points $sources $cells
+        dict create $point [fixed [number [dict get $record efficiency_pct] $where] 2]
+    } ::sheet}
 }
 
 # The lowest working amplitude of each corner, and what the next step down

@@ -15,6 +15,7 @@
 #       quiescent current, from a collect table of vdd and iq_ua
 
 source [file join [file dirname [file dirname [file normalize [info script]]]] benches deck.tcl]
+source [file join [file dirname [file normalize [info script]]] samples.tcl]
 
 namespace eval curves {
     variable number_form {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
@@ -27,14 +28,8 @@ proc curves::read_text {path} {
     deck::read_text $path
 }
 
-# A number of a table or log; scan, because expr reads a leading zero as octal
 proc curves::number {text where} {
-    variable number_form
-    if {![regexp $number_form $text]} {
-        error "$where: '$text' is no number"
-    }
-    scan $text %g value
-    return $value
+    samples::number $text $where
 }
 
 # ------------------------------------------------------------------------------

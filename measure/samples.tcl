@@ -6,6 +6,17 @@ namespace eval samples {
     variable number_form {^[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?$}
 }
 
+# A number of a table or log, or an error naming where it stands; scan,
+# because expr reads a leading zero as octal
+proc samples::number {text where} {
+    variable number_form
+    if {![regexp $number_form $text]} {
+        error "$where: '$text' is no number"
+    }
+    scan $text %g value
+    return $value
+}
+
 # Returns the one value that a run's log prints under the name.
 proc samples::value {path name} {
     variable number_form
