@@ -102,7 +102,7 @@ proc model::dwell {duration} {
 # Every rising ramp starts after 0.5 ms or more at rest, and every falling
 # ramp after 0.5 ms at the top, because a comparator with a latch or a
 # dwell timer may rest in either state between its trips. The slow ramps
-# keep 30 V/s over turn-on trips of 30 mV to 30 mV below the top and over
+# keep 30 V/s over turn-on trips of -100 mV to 30 mV below the top and over
 # turn-off trips of 40 to -40 mV.
 proc model::comparator_schedule {level} {
     variable slow_ramp
@@ -121,8 +121,9 @@ proc model::comparator_schedule {level} {
     set time 2e-3
     set schedule [dict create start {0 2e-3} idle {1.6e-3 1.9e-3}]
 
-    # slow rise
-    ramp [expr {$level + 0.03}] $jump_ramp
+    # slow rise, from 0.1 V below out, where the input current while off is
+    # fitted
+    ramp [expr {$level - 0.1}] $jump_ramp
     set from $time
     ramp [expr {$high - 0.03}] $slow_ramp
     dict set schedule rise_slow [list $from $time $slow_ramp]
@@ -183,7 +184,10 @@ proc model::comparator_runs {folder header netlist} {
     # each figure as a line in out between the two levels
     lassign $figures low low_figures high high_figures
     set parameters [dict create v_start [dict get $high_figures v_start]]
-    foreach name {trip_on trip_off tau_on tau_off iq_off iq_on ia_off ia_on} {
+    foreach name {
+        trip_on trip_off tau_on tau_off iq_off iq_on ia_off ia_on
+        ia_sense sense_slope k_cross v_cross
+    } {
         lassign [fit::line $low [dict get $low_figures $name] $high [dict get $high_figures $name]] \
             offset slope
         dict set parameters ${name}_0 $offset
@@ -281,6 +285,10 @@ proc model::main {} {
         lappend lines iq_off_${name}_ua   [expr {1e6 * [dict get $figures iq_off]}]
         lappend lines iq_on_${name}_ua    [expr {1e6 * [dict get $figures iq_on]}]
         lappend lines ia_on_${name}_ua    [expr {1e6 * [dict get $figures ia_on]}]
+        lappend lines ia_sense_${name}_ua [expr {1e6 * [dict get $figures ia_sense]}]
+        lappend lines sense_slope_${name}_mv [expr {1e3 * [dict get $figures sense_slope]}]
+        lappend lines k_cross_${name}_a_per_v2 [dict get $figures k_cross]
+        lappend lines v_cross_${name}_mv  [expr {1e3 * [dict get $figures v_cross]}]
     }
     foreach side {n p s} {
         set resistance [expr {1.0 / [fit::law 2.2 {*}[lmap name {beta vt knee theta} {

@@ -30,10 +30,13 @@ namespace eval sheet {
         {}      {2.75 V peak, 20 kOhm load}
         _light  {2.0 V peak, 50 kOhm load}
         _source {2.75 V peak behind 5 kOhm, 20 kOhm load}
+        _200k   {2.75 V peak, 200 kOhm load, eight periods}
+        _1meg   {2.75 V peak, 1 MOhm load, eight periods}
     }
     variable model_figures {efficiency_model%s_pct efficiency_transistor%s_pct error%s_pts}
     variable units {
         _pct % _pts points _mv mV _v V _us us _ns ns _ua uA _na nA _uw uW _ohm Ohm _hz Hz
+        _a_per_v2 A/V2
     }
 }
 

@@ -483,3 +483,30 @@ as well, and the solver lands in the other one, as in note 19. That must be
 resolved too before the coil rows can be judged. The
 dwell latch and this hold stay on branch dwell-latch, with these fixes and
 runs.
+
+24. A model switch left half on at light load
+=============================================
+
+At 1 MOhm, tt, 2.75 V over eight periods the model gave 77.10 % against
+74.56 % on the transistors (+2.54 points, model bench of ``signoff sim
+signoff/odiode.toml model --corner tt`` on 5ecfa1d), and 92.54 % against
+92.96 % at 200 kOhm. Its gate never fell below 1.62 V at 1 MOhm and 1.34 V at
+200 kOhm (the transistors' went to 0 V), so it counted no turn-on. The model
+read the switch state back from the gate and moved its trip with it, so
+at a small current the switch, half on, held the sense voltage on a trip
+halfway between the turn-on and turn-off trips, as a linear regulator. Given
+a state of its own that sets its trip and settles in 20 ns, the model turns
+on fully and gives 78.88 % at 1 MOhm (+4.32 points) and 94.11 % at 200 kOhm.
+
+That left the comparator's own loss near its trips, which the loss bench
+showed at 1 MOhm (``signoff sim signoff/odiode.toml loss --corner tt --at
+rload=1000000 --at periods=8``): the comparator and driver took 2.02 uW
+against 1.36 uW at rest. The comparator ramps at 2.75 V show where: while
+off, its input draws from anode a current that grows by e for every 60 mV
+that anode rises towards out (0.32 uA at anode equal to out), and while on,
+its decision stage draws from out up to 26 uA over the last 3 mV before the
+turn-off trip, growing as the square of the distance below about 5.3 mV.
+Both are now in the model, fitted on the slow ramps, and the model bench
+gives +0.64 points at 1 MOhm and +0.45 at 200 kOhm. Both currents are
+losses of the circuit as well as of the model: at 1 MOhm the comparator and
+driver take 0.66 uW more than at rest, 6.6 % of the 9.97 uW input.

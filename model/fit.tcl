@@ -13,6 +13,15 @@ namespace eval fit {
     # takes it, which flips the margin about 1 ns into the buffer ramp. The
     # drive itself starts near 1.1 V at tt, well above the floor.
     variable start_floor 0.3
+
+    # The input current while off is fitted up to 10 mV below the turn-on
+    # trip, where the comparator starts to flip. The crossing current is
+    # fitted from a tenth of its peak while the gate is below 5 % of out, and
+    # a peak below 1 % of the held current is taken as none.
+    variable sense_gap   0.01
+    variable cross_share 0.1
+    variable cross_floor 0.01
+    variable gate_low    0.05
 }
 
 proc fit::fail {message} {
@@ -247,6 +256,111 @@ proc fit::lag {trip_slow slope_slow trip_fast slope_fast} {
     list [expr {$trip_slow - $slope_slow * $tau * $ln2}] $tau
 }
 
+# Least-squares line y = offset + slope * x through the points, as
+# {offset slope}
+proc fit::least_squares {xs ys} {
+    set count [llength $xs]
+    if {$count != [llength $ys] || $count < 3} {
+        fail "least-squares line needs three or more points, got $count"
+    }
+    set sx 0.0
+    set sy 0.0
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set spread [expr {$count * $sxx - $sx * $sx}]
+    if {$spread <= 0} {
+        fail "least-squares line needs two different abscissae"
+    }
+    set slope [expr {($count * $sxy - $sx * $sy) / $spread}]
+    list [expr {($sy - $slope * $sx) / $count}] $slope
+}
+
+# Rows of a window up to a gate crossing, as {first crossing}
+proc fit::rows_before {data from to direction} {
+    set first [expr {int(ceil([wave::locate [dict get $data time] $from]))}]
+    list $first [gate_edge $data $from $to $direction]
+}
+
+# Input current while off: the anode current above its value at rest, on
+# the slow rise from its start to sense_gap below the turn-on trip, as
+# ia_sense * exp(vdiff / sense_slope). Returns {ia_sense sense_slope}.
+proc fit::sense {data window rest trip} {
+    variable sense_gap
+    lassign $window from to
+    lassign [rows_before $data $from $to fall] first crossing
+    set xs {}
+    set ys {}
+    for {set row $first} {$row < $crossing} {incr row} {
+        set vdiff [lindex [dict get $data vdiff] $row]
+        if {$vdiff > $trip - $sense_gap} {
+            break
+        }
+        set excess [expr {[lindex [dict get $data ianode] $row] - $rest}]
+        if {$excess <= 0} {
+            fail [format "anode current at %.4g V below the turn-on trip is not above its value at rest" \
+                      [expr {$trip - $vdiff}]]
+        }
+        lappend xs $vdiff
+        lappend ys [expr {log($excess)}]
+    }
+    if {[llength $xs] < 3} {
+        fail "the slow rise holds fewer than three rows below the turn-on trip"
+    }
+    lassign [least_squares $xs $ys] offset slope
+    if {$slope <= 0} {
+        fail "anode current while off does not rise towards the turn-on trip"
+    }
+    list [expr {exp($offset)}] [expr {1.0 / $slope}]
+}
+
+# Crossing current while on: the out current above its held value on the
+# slow fall, from cross_share of its peak up to the peak while the gate is
+# still below gate_low of out, as k_cross * (v_cross - vdiff)^2. A peak below cross_floor of the
+# held current is no crossing current, and gives {0 0}. Returns
+# {k_cross v_cross}.
+proc fit::crossing {data window held} {
+    variable cross_share
+    variable cross_floor
+    variable gate_low
+    lassign $window from to
+    lassign [rows_before $data $from $to rise] first crossing
+    set peak 0.0
+    set top $first
+    for {set row $first} {$row < $crossing} {incr row} {
+        if {[lindex [dict get $data gate] $row] > $gate_low * [lindex [dict get $data vout] $row]} {
+            break
+        }
+        set excess [expr {[lindex [dict get $data iout] $row] - $held}]
+        if {$excess > $peak} {
+            set peak $excess
+            set top $row
+        }
+    }
+    if {$peak < $cross_floor * $held} {
+        return {0.0 0.0}
+    }
+    set xs {}
+    set ys {}
+    for {set row $first} {$row <= $top} {incr row} {
+        set excess [expr {[lindex [dict get $data iout] $row] - $held}]
+        if {$excess >= $cross_share * $peak} {
+            lappend xs [lindex [dict get $data vdiff] $row]
+            lappend ys [expr {sqrt($excess)}]
+        }
+    }
+    lassign [least_squares $xs $ys] offset slope
+    if {$slope >= 0} {
+        fail "out current while on does not rise towards the turn-off trip"
+    }
+    list [expr {$slope * $slope}] [expr {-$offset / $slope}]
+}
+
 # Figures of one comparator run. The schedule is a dict of windows, each
 # {from to} or {from to slope}, as the anode waveform was written.
 proc fit::comparator {data schedule} {
@@ -284,6 +398,16 @@ proc fit::comparator {data schedule} {
         lassign [dict get $schedule $window] from to
         dict set figures iq_$suffix [window_mean $data iout $from $to]
         dict set figures ia_$suffix [window_mean $data ianode $from $to]
+    }
+
+    # input current while off and crossing current while on, near the trips
+    foreach name {ia_sense sense_slope} value [sense $data [dict get $schedule rise_slow] \
+            [dict get $figures ia_off] $trips(rise_slow)] {
+        dict set figures $name $value
+    }
+    foreach name {k_cross v_cross} value [crossing $data [dict get $schedule fall_slow] \
+            [dict get $figures iq_on]] {
+        dict set figures $name $value
     }
     return $figures
 }

@@ -8,6 +8,7 @@
 module odiode_fit(inp, inn, out, vss, anode, gate);
     inout inp, inn, out, vss, anode, gate;
     electrical inp, inn, out, vss, anode, gate;
+    electrical state;
 
     // converter pull-downs (n) and pull-ups (p), pass switch (s)
     parameter real beta_n = 10m from (0:inf);
@@ -38,6 +39,22 @@ module odiode_fit(inp, inn, out, vss, anode, gate);
     parameter real ia_on_0  = 0.0;
     parameter real ia_on_1  = 0.0;
 
+    // comparator input current from the anode while off, at v_sense = 0 and
+    // growing by e for every sense_slope that the anode rises towards out,
+    // both linear in out
+    parameter real ia_sense_0 = 0.0;
+    parameter real ia_sense_1 = 0.0;
+    parameter real sense_slope_0 = 50m from (0:inf);
+    parameter real sense_slope_1 = 0.0;
+
+    // crossing current from out while on, k_cross * (v_cross - v_sense)^2 as
+    // the sense voltage falls below v_cross towards the turn-off trip, both
+    // linear in out
+    parameter real k_cross_0 = 0.0;
+    parameter real k_cross_1 = 0.0;
+    parameter real v_cross_0 = 0.0;
+    parameter real v_cross_1 = 0.0;
+
     // comparator trips and lags, linear in out
     parameter real trip_on_0  = 0.1;
     parameter real trip_on_1  = 0.0;
@@ -52,17 +69,21 @@ module odiode_fit(inp, inn, out, vss, anode, gate);
     parameter real v_start = 0.9;
 
     // Numerical constants, not fitted: the decision width is far below the
-    // hysteresis, and the gate node gets a capacitance only to carry the lag.
-    // Every channel keeps a leak and every converter node a capacitance, so
-    // that the floating input is held while all four devices are off.
+    // hysteresis, the comparator state settles in tau_state, far below its
+    // lags, and the gate and state nodes get a capacitance only to carry
+    // their lags. Every channel keeps a leak and every converter node a
+    // capacitance, so that the floating input is held while all four devices
+    // are off.
     parameter real width  = 0.2m from (0:inf);
+    parameter real tau_state = 20n from (0:inf);
     parameter real c_gate = 1p from (0:inf);
     parameter real g_leak = 1n from [0:inf);
     parameter real c_node = 1p from [0:inf);
 
     real v_inp, v_inn, v_anode, v_out, v_gate, v_sense;
     real g_n1, g_n2, g_p1, g_p2, g_s;
-    real on, trip, decide, enable, want, tau;
+    real on, decided, trip, decide, enable, want, tau;
+    real i_sense, slope, k_cross, v_cross;
 
     // smooth max(x, 0) with corner width k
     analog function real softplus;
@@ -121,8 +142,10 @@ module odiode_fit(inp, inn, out, vss, anode, gate);
         I(anode, out) <+ g_s * V(anode, out);
         I(anode, out) <+ is_body * (limexp(V(anode, out) / (n_body * $vt)) - 1);
 
-        // on is the switch state read back from the gate
-        on = min(max(1 - v_gate / highest(v_out, 0.1), 0), 1);
+        // on is the switch state read back from the gate; decided is the
+        // comparator's own state, which sets its trip
+        on   = min(max(1 - v_gate / highest(v_out, 0.1), 0), 1);
+        decided = min(max(V(state, vss), 0), 1);
 
         // comparator, bias and driver supply
         I(out, vss)   <+ ((iq_off_0 + iq_off_1 * v_out) * (1 - on)
@@ -130,15 +153,29 @@ module odiode_fit(inp, inn, out, vss, anode, gate);
         I(anode, vss) <+ ((ia_off_0 + ia_off_1 * v_out) * (1 - on)
                           + (ia_on_0 + ia_on_1 * v_out) * on) * tanh(highest(v_anode, 0) / 0.1);
 
-        // comparator: the trip moves from the turn-on to the turn-off trip as
-        // the switch closes
-        trip   = (trip_on_0 + trip_on_1 * v_out) * (1 - on)
-                 + (trip_off_0 + trip_off_1 * v_out) * on;
+        // comparator: the trip moves from the turn-on to the turn-off trip
+        // as the comparator flips, which holds its decision
+        trip   = (trip_on_0 + trip_on_1 * v_out) * (1 - decided)
+                 + (trip_off_0 + trip_off_1 * v_out) * decided;
         decide = 0.5 * (1 + tanh((v_sense - trip) / width));
+        I(state, vss) <+ c_gate * ddt(V(state, vss));
+        I(state, vss) <+ c_gate / tau_state * (V(state, vss) - decide);
+
+        // input current while off, growing as the anode nears the trip
+        i_sense = max(ia_sense_0 + ia_sense_1 * v_out, 0);
+        slope   = max(sense_slope_0 + sense_slope_1 * v_out, 1m);
+        I(anode, vss) <+ i_sense * exp(min(v_sense, trip) / slope) * (1 - decided)
+                         * tanh(highest(v_anode, 0) / 0.1);
+
+        // crossing current while on, until the comparator flips
+        k_cross = max(k_cross_0 + k_cross_1 * v_out, 0);
+        v_cross = v_cross_0 + v_cross_1 * v_out;
+        I(out, vss) <+ k_cross * pow(softplus(v_cross - v_sense, 0.2m), 2) * decided
+                       * tanh(v_out / 0.1);
 
         // the driver holds the gate low until out can run the comparator
         enable = 0.5 * (1 + tanh((v_out - v_start) / 20m));
-        want   = enable * decide + (1 - enable);
+        want   = enable * decided + (1 - enable);
 
         // first-order lag of comparator and driver towards the wanted gate
         tau = max((tau_on_0 + tau_on_1 * v_out) * want

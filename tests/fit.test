@@ -134,15 +134,18 @@ test fit-lag-none "a fast ramp that trips first fails" -body {
 # falls to 0 at the turn-on trip plus the lag shift of each ramp and rises
 # back at the turn-off trip less its shift, each edge a straight line over
 # 2 us so that the 1 us samples place it exactly. 0.5 uA is drawn from out
-# while off, and 0.3 uA from out and 0.1 uA from anode while on. Given a
-# start level, out ramps from 0 V to 2 V over 0.5 ms instead, the gate
-# crosses out/2 upwards at the first sample and back down at the second, as
-# in the fixture, and the drive starts where out passes that level.
+# and 1 nA from anode while off, and 0.3 uA from out and 0.1 uA from anode
+# while on. On the slow rise the anode draws sense * exp(vdiff / slope)
+# more while off, and on the slow fall out draws k * (cross - vdiff)^2 more
+# while on, below cross. Given a start level, out ramps from 0 V to 2 V over
+# 0.5 ms instead, the gate crosses out/2 upwards at the first sample and
+# back down at the second, as in the fixture, and the drive starts where out
+# passes that level.
 
-proc comparator_run {on off tau {start {}}} {
+proc comparator_run {on off tau {start {}} {sense 0.2e-6} {slope 0.05} {k 2.0} {cross 0.006}} {
     set schedule [dict create \
         start     {0 1e-3} \
-        idle      {0.5e-3 1e-3} \
+        idle      {0.5e-3 0.99e-3} \
         rise_slow {1e-3 3e-3 100.0} \
         held      {3e-3 4e-3} \
         fall_slow {4e-3 6e-3 -100.0} \
@@ -182,6 +185,7 @@ proc comparator_run {on off tau {start {}}} {
             set v [expr {0.1 - 2000.0 * ($t - 7e-3)}]
         }
         lappend vdiff $v
+        set vdiff_now $v
 
         set state 1.0
         foreach {event next} $events {
@@ -195,8 +199,16 @@ proc comparator_run {on off tau {start {}}} {
         } else {
             lappend gate [expr {$out * (1.0 - $state)}]
         }
-        lappend iout [expr {0.5e-6 - 0.2e-6 * $state}]
-        lappend ianode [expr {0.1e-6 * $state}]
+        set crossing 0.0
+        if {$t >= 4e-3 && $t < 6e-3 && $vdiff_now < $cross} {
+            set crossing [expr {$k * ($cross - $vdiff_now) ** 2}]
+        }
+        set input 0.0
+        if {$t >= 1e-3 && $t < 3e-3} {
+            set input [expr {$sense * exp($vdiff_now / $slope)}]
+        }
+        lappend iout [expr {0.5e-6 - 0.2e-6 * $state + $crossing * $state}]
+        lappend ianode [expr {(1e-9 + $input) * (1.0 - $state) + 0.1e-6 * $state}]
     }
     list [dict create time $time vout $vout vdiff $vdiff gate $gate iout $iout ianode $ianode] \
         $schedule
@@ -209,7 +221,8 @@ proc rounded {figures} {
 test fit-comparator-figures "trips, lags and currents of a known run" -body {
     rounded [fit::comparator {*}[comparator_run 0.08 0.002 4e-6]]
 } -result [dict create v_start 2 trip_on 0.08 trip_off 0.002 tau_on 4e-06 tau_off 4e-06 \
-               iq_off 5e-07 ia_off 0 iq_on 3e-07 ia_on 1e-07]
+               iq_off 5e-07 ia_off 1e-09 iq_on 3e-07 ia_on 1e-07 \
+               ia_sense 2e-07 sense_slope 0.05 k_cross 2 v_cross 0.006]
 
 test fit-comparator-negative "a negative turn-off trip keeps its sign" -body {
     dict get [rounded [fit::comparator {*}[comparator_run 0.08 -0.006 2e-6]]] trip_off
@@ -218,7 +231,22 @@ test fit-comparator-negative "a negative turn-off trip keeps its sign" -body {
 test fit-comparator-ramped "a ramped buffer gives the start level, not the early flip" -body {
     rounded [fit::comparator {*}[comparator_run 0.08 0.002 4e-6 1.1]]
 } -result [dict create v_start 1.1 trip_on 0.08 trip_off 0.002 tau_on 4e-06 tau_off 4e-06 \
-               iq_off 5e-07 ia_off 0 iq_on 3e-07 ia_on 1e-07]
+               iq_off 5e-07 ia_off 1e-09 iq_on 3e-07 ia_on 1e-07 \
+               ia_sense 2e-07 sense_slope 0.05 k_cross 2 v_cross 0.006]
+
+test fit-comparator-no-crossing "no crossing current gives a zero law" -body {
+    lmap name {k_cross v_cross} {
+        dict get [rounded [fit::comparator {*}[comparator_run 0.08 0.002 4e-6 {} 0.2e-6 0.05 0.0]]] $name
+    }
+} -result {0 0}
+
+test fit-comparator-falling-sense "an anode current that falls towards the turn-on trip fails" -body {
+    fit::comparator {*}[comparator_run 0.08 0.002 4e-6 {} 0.2e-6 -0.05]
+} -returnCodes error -result "anode current while off does not rise towards the turn-on trip"
+
+test fit-comparator-no-sense "an anode current at its rest value on the slow rise fails" -body {
+    fit::comparator {*}[comparator_run 0.08 0.002 4e-6 {} 0.0]
+} -returnCodes error -result "anode current at 0.1803 V below the turn-on trip is not above its value at rest"
 
 test fit-comparator-stuck "a gate that never falls fails" -body {
     lassign [comparator_run 0.08 0.002 4e-6] data schedule
