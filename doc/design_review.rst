@@ -673,7 +673,7 @@ yet.
      - The datasheet states the lowest working amplitude of every corner
        and what the rectifier does below it.
      - ``make curves`` (run by ``make datasheet`` in clean clones of
-       commits fab399b and d9b43e4, with the same figures) searches down from 2.0 V in steps of 0.1 V into
+       commits fab399b, d9b43e4 and 64fdc98, with the same figures) searches down from 2.0 V in steps of 0.1 V into
        50 kOhm: the lowest amplitude with two turn-ons a period and at most
        5 % reverse charge is 1.40 V at tt, 1.60 V at ss_cold and 1.20 V at
        ff_hot. One step below, the switch never turns on and 23.95, 31.18

@@ -51,10 +51,11 @@ by Magic with capacitance only and wired by the schematic top level
 run on the same extracted blocks, and the model rows compare the Verilog-A
 model, calibrated on those blocks, with them. All figures in this section
 come from one `make datasheet` run, which makes the three sign-off runs, in
-a clean clone of commit d9b43e4 with an empty HOME on 2026-12-23
-(`spec/values.csv` of each), the run that made the datasheet; earlier runs
-on commits 4e68683 and fab399b, whose circuits are the same, gave the same
-figures for the rows that they had.
+a clean clone of commit 64fdc98 with an empty HOME on 2026-12-23
+(`spec/values.csv` of each), the run that made the datasheet; an earlier run
+on commit d9b43e4, whose circuit is the same but whose model lacked the
+comparator's own state and its currents near the trips, gave the same
+figures for every row but the model rows.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
@@ -66,7 +67,7 @@ figures for the rows that they had.
 | reverse_low_amplitude | at most 5 % | 0.006963 % | ss_cold amp=2.0 rload=50000 | met |
 | quiescent_current | at most 2 uA | 0.6988 uA | tt | met |
 | comparator_offset | -30 to 30 mV | -2.17 to 5.45 mV | tt, mean and 3 sigma of 30 samples | met |
-| model_agreement | -3 to 3 points | 0.0458 points | tt amp=2.75 rload=20000 | met |
+| model_agreement | -3 to 3 points | 0.0451 points | tt amp=2.75 rload=20000 | met |
 | function_typical | at least 2.1 V | 2.226 V | tt amp=2.75 rload=20000 | met |
 | function_corners | at least 1.6 V | 1.757 V | ff_hot amp=2.0 rload=50000 | met |
 | single_pulse_high_amplitude | exactly 2 | 2 | every corner, amp=2.75 rload=20000 | met |
@@ -90,10 +91,11 @@ loss budget to the input energy.
 | light_load_reverse | at most 5 % | 0.0720 % | ss_cold amp=2.75 periods=8 rload=1000000 | met |
 | light_load_pulses | at most 2 | 2 | tt amp=2.0 periods=8 rload=200000 | met |
 | loss_closure | -0.5 to 0.5 % | -7.2e-11 % | tt amp=2.75 rload=20000 | met |
-| model_agreement_light | -3 to 3 points | 0.165 points | tt, 2.0 V peak, 50 kOhm | met |
-| model_agreement_source | -3 to 3 points | 0.0456 points | tt, 2.75 V peak behind 5 kOhm | met |
-| model_agreement_200k | -1 to 1 points | -0.419 points | tt, 2.75 V peak, 200 kOhm | met |
-| model_coldstart | -20 to 20 % | -0.215 % | tt, 2.0 V peak, 168 Hz, 2.05 kOhm, 100 nF | met |
+| model_agreement_light | -3 to 3 points | 0.0444 points | tt, 2.0 V peak, 50 kOhm | met |
+| model_agreement_source | -3 to 3 points | 0.0384 points | tt, 2.75 V peak behind 5 kOhm | met |
+| model_agreement_200k | -1 to 1 points | 0.446 points | tt, 2.75 V peak, 200 kOhm | met |
+| model_agreement_1meg | -1 to 1 points | 0.637 points | tt, 2.75 V peak, 1 MOhm | met |
+| model_coldstart | -20 to 20 % | -0.214 % | tt, 2.0 V peak, 168 Hz, 2.05 kOhm, 100 nF | met |
 | model_turnoff_trip | at least 0 mV | 2.52 mV | tt amp=2.75 rload=20000 | met |
 
 The drawn blocks and the drawn top level are signed off in their own
