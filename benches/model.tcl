@@ -24,11 +24,15 @@ namespace eval model {
     variable top         0.5
     variable held        0.02
 
-    # the locked point and the two points that show the model is not tuned to it
+    # the locked point, two points that show the model is not tuned to it, and
+    # the sleeping node's light loads, measured over eight periods as the
+    # light-load rows are
     variable points {
         {}      {}
         _light  {amp 2.0 rload 50k}
         _source {rsrc 5k}
+        _200k   {rload 200k periods 8}
+        _1meg   {rload 1meg periods 8}
     }
 }
 
@@ -98,7 +102,7 @@ proc model::dwell {duration} {
 # Every rising ramp starts after 0.5 ms or more at rest, and every falling
 # ramp after 0.5 ms at the top, because a comparator with a latch or a
 # dwell timer may rest in either state between its trips. The slow ramps
-# keep 30 V/s over turn-on trips of 30 mV to 30 mV below the top and over
+# keep 30 V/s over turn-on trips of -100 mV to 30 mV below the top and over
 # turn-off trips of 40 to -40 mV.
 proc model::comparator_schedule {level} {
     variable slow_ramp
@@ -117,8 +121,9 @@ proc model::comparator_schedule {level} {
     set time 2e-3
     set schedule [dict create start {0 2e-3} idle {1.6e-3 1.9e-3}]
 
-    # slow rise
-    ramp [expr {$level + 0.03}] $jump_ramp
+    # slow rise, from 0.1 V below out, where the input current while off is
+    # fitted
+    ramp [expr {$level - 0.1}] $jump_ramp
     set from $time
     ramp [expr {$high - 0.03}] $slow_ramp
     dict set schedule rise_slow [list $from $time $slow_ramp]
@@ -179,7 +184,10 @@ proc model::comparator_runs {folder header netlist} {
     # each figure as a line in out between the two levels
     lassign $figures low low_figures high high_figures
     set parameters [dict create v_start [dict get $high_figures v_start]]
-    foreach name {trip_on trip_off tau_on tau_off iq_off iq_on ia_off ia_on} {
+    foreach name {
+        trip_on trip_off tau_on tau_off iq_off iq_on ia_off ia_on
+        ia_sense sense_slope k_cross v_cross
+    } {
         lassign [fit::line $low [dict get $low_figures $name] $high [dict get $high_figures $name]] \
             offset slope
         dict set parameters ${name}_0 $offset
@@ -191,6 +199,16 @@ proc model::comparator_runs {folder header netlist} {
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
+
+# The time that a cold-start log's meas line gives, which must be found
+proc model::start_time {log} {
+    foreach line [split [deck::read_text $log] \n] {
+        if {[regexp {^start_s\s*=\s*(\S+)} $line -> value] && [string is double -strict $value]} {
+            return $value
+        }
+    }
+    fail "[file tail [file dirname $log]]: out did not reach 1.6 V, see $log"
+}
 
 proc model::main {} {
     variable points
@@ -209,6 +227,9 @@ proc model::main {} {
                       -params [dict merge $locked $overrides]]
         lappend pipes $suffix $folder [start $folder rectify $text]
     }
+    set cold_folder [file join $directory transistor_coldstart]
+    set cold_pipe [start $cold_folder coldstart \
+                       [fixture coldstart [list @DUT@ [transistor_dut $header $netlist]]]]
 
     # block runs and fit
     set parameters [static_runs [file join $directory blocks] $header $netlist $vdd $temperature]
@@ -231,6 +252,13 @@ proc model::main {} {
         finish $pipe $folder rectify {rectify.dat}
         dict set results transistor$suffix [efficiency $folder]
     }
+
+    # cold start of the fitted model against the transistors
+    set folder [file join $directory model_coldstart]
+    run $folder coldstart [fixture coldstart [list @DUT@ [model_dut $header [model_card $parameters]]]] {}
+    set cold_model [start_time [file join $folder coldstart.log]]
+    finish $cold_pipe $cold_folder coldstart {}
+    set cold_transistor [start_time [file join $cold_folder coldstart.log]]
 
     # figures
     set lines {}
@@ -257,6 +285,10 @@ proc model::main {} {
         lappend lines iq_off_${name}_ua   [expr {1e6 * [dict get $figures iq_off]}]
         lappend lines iq_on_${name}_ua    [expr {1e6 * [dict get $figures iq_on]}]
         lappend lines ia_on_${name}_ua    [expr {1e6 * [dict get $figures ia_on]}]
+        lappend lines ia_sense_${name}_ua [expr {1e6 * [dict get $figures ia_sense]}]
+        lappend lines sense_slope_${name}_mv [expr {1e3 * [dict get $figures sense_slope]}]
+        lappend lines k_cross_${name}_a_per_v2 [dict get $figures k_cross]
+        lappend lines v_cross_${name}_mv  [expr {1e3 * [dict get $figures v_cross]}]
     }
     foreach side {n p s} {
         set resistance [expr {1.0 / [fit::law 2.2 {*}[lmap name {beta vt knee theta} {
@@ -265,6 +297,9 @@ proc model::main {} {
         lappend lines vt_${side}_v [dict get $parameters vt_$side]
         lappend lines fit_miss_${side}_pct [expr {100 * [dict get $parameters worst_$side]}]
     }
+    lappend lines coldstart_model_ms [expr {1e3 * $cold_model}]
+    lappend lines coldstart_transistor_ms [expr {1e3 * $cold_transistor}]
+    lappend lines coldstart_error_pct [expr {100 * ($cold_model / $cold_transistor - 1)}]
     set level [dict get $results transistor vout_v]
     lappend lines trip_off_mv [expr {1e3 * ([dict get $parameters trip_off_0]
                                             + [dict get $parameters trip_off_1] * $level)}]

@@ -13,6 +13,11 @@ namespace eval sheet {
     variable sweep_header  {amp_v freq_hz efficiency_pct vout_v reverse_pct pulses}
     variable burst_header  {amp_v freq_hz lowest_v lowest_previous_v highest_v above_1v6}
     variable check_header  {amp_v freq_hz model_pct transistor_pct error_pts}
+    variable load_header   {corner rload efficiency_pct vout_v}
+    variable source_header {corner amp rload rsrc efficiency_pct}
+    variable lowest_header {corner lowest_v step_v below_v below_pulses below_reverse_pct}
+    variable hold_header   {corner iq_low_ua iq_high_ua hold_s}
+    variable burst_check_header {amp_v freq_hz model_lowest_v transistor_lowest_v error_mv}
 
     variable loss_terms {
         conduction_converter {Converter conduction}
@@ -25,10 +30,13 @@ namespace eval sheet {
         {}      {2.75 V peak, 20 kOhm load}
         _light  {2.0 V peak, 50 kOhm load}
         _source {2.75 V peak behind 5 kOhm, 20 kOhm load}
+        _200k   {2.75 V peak, 200 kOhm load, eight periods}
+        _1meg   {2.75 V peak, 1 MOhm load, eight periods}
     }
     variable model_figures {efficiency_model%s_pct efficiency_transistor%s_pct error%s_pts}
     variable units {
         _pct % _pts points _mv mV _v V _us us _ns ns _ua uA _na nA _uw uW _ohm Ohm _hz Hz
+        _a_per_v2 A/V2
     }
 }
 
@@ -50,12 +58,9 @@ proc sheet::read_file {path} {
 }
 
 proc sheet::number {text where} {
-    variable number_form
-    if {![regexp $number_form $text]} {
-        fail "$where: '$text' is no number"
+    if {[catch {samples::number $text $where} value]} {
+        fail $value
     }
-    # scan, because expr reads a leading zero as octal
-    scan $text %g value
     return $value
 }
 
@@ -694,20 +699,137 @@ proc sheet::burst {path} {
                {Highest (V)} {Above 1.6 V}} $rows
 }
 
-proc sheet::check {path} {
-    variable check_header
-    set records [read_csv $path $check_header]
+# The one record of a table whose fields are all numbers, as a dict
+proc sheet::single_record {path header what} {
+    set records [read_csv $path $header]
     if {[llength $records] != 1} {
-        fail "$path holds [llength $records] checks, not one"
+        fail "$path holds [llength $records] $what, not one"
     }
     set record [lindex $records 0]
     set where [dict get $record line]
-    foreach name $check_header {
-        set $name [number [dict get $record $name] $where]
+    set numbers [dict create]
+    foreach name $header {
+        dict set numbers $name [number [dict get $record $name] $where]
     }
+    return $numbers
+}
+
+proc sheet::check {path} {
+    variable check_header
+    set numbers [single_record $path $check_header checks]
+    dict with numbers {}
     return "A transistor run at [fixed $amp_v 2] V peak and [figure $freq_hz] Hz gives\
             [fixed $transistor_pct 2] %, against [fixed $model_pct 2] % from the model\
             ([fixed $error_pts 2] points)."
+}
+
+# A table with a row each key, a value in ohm given in kOhm, from the records
+# of a CSV: key_name names the key's field, and cells_of, a lambda of the
+# record and its place, gives a dict of column to cell. Columns keep the
+# order in which they first come, unless arrange, a lambda of the columns,
+# orders them. Every column must hold every key.
+proc sheet::grid_table {path header first key_name cells_of {arrange {{columns} {set columns}}}} {
+    set columns {}
+    set keys {}
+    set cells [dict create]
+    foreach record [read_csv $path $header] {
+        set where [dict get $record line]
+        set key [number [dict get $record $key_name] $where]
+        lappend keys $key
+        dict for {column cell} [apply $cells_of $record $where] {
+            if {$column ni $columns} {
+                lappend columns $column
+            }
+            dict set cells $column $key $cell
+        }
+    }
+    set columns [apply $arrange $columns]
+    set rows {}
+    foreach key [lsort -real -unique $keys] {
+        set row [list [figure [expr {$key / 1000.0}]]]
+        foreach column $columns {
+            if {![dict exists $cells $column $key]} {
+                fail "$path has no run for $column at [figure $key] Ohm"
+            }
+            lappend row [dict get $cells $column $key]
+        }
+        lappend rows $row
+    }
+    table [list $first {*}$columns] $rows
+}
+
+# Efficiency and output power against load, a column of each a corner, the
+# efficiencies first
+proc sheet::load_table {path} {
+    variable load_header
+    grid_table $path $load_header {Load (kOhm)} rload {{record where} {
+        set corner [dict get $record corner]
+        set rload [number [dict get $record rload] $where]
+        set vout [number [dict get $record vout_v] $where]
+        dict create "$corner (%)" [fixed [number [dict get $record efficiency_pct] $where] 2] \
+                    "$corner (uW)" [figure [expr {$vout ** 2 / $rload * 1e6}]]
+    } ::sheet} {{columns} {
+        concat [lsearch -all -inline $columns {* (%)}] [lsearch -all -inline $columns {* (uW)}]
+    }}
+}
+
+# Efficiency against source resistance, a column each locked point
+proc sheet::source_table {path} {
+    variable source_header
+    grid_table $path $source_header {Source (kOhm)} rsrc {{record where} {
+        set point "[fixed [number [dict get $record amp] $where] 2] V,\
+                   [figure [expr {[number [dict get $record rload] $where] / 1000.0}]] kOhm (%)"
+        dict create $point [fixed [number [dict get $record efficiency_pct] $where] 2]
+    } ::sheet}
+}
+
+# The lowest working amplitude of each corner, and what the next step down
+# gives: its turn-ons and reverse charge, or no figure
+proc sheet::lowest_table {path} {
+    variable lowest_header
+    set rows {}
+    foreach record [read_csv $path $lowest_header] {
+        set where [dict get $record line]
+        set below [dict get $record below_v]
+        if {$below eq {}} {
+            set next {{} {search ended} {}}
+        } elseif {[dict get $record below_pulses] eq {}} {
+            set next [list [fixed [number $below $where] 2] {no figure} {no figure}]
+        } else {
+            set next [list [fixed [number $below $where] 2] \
+                          [figure [number [dict get $record below_pulses] $where]] \
+                          [figure [number [dict get $record below_reverse_pct] $where]]]
+        }
+        lappend rows [list [dict get $record corner] \
+                          [fixed [number [dict get $record lowest_v] $where] 2] \
+                          [fixed [number [dict get $record step_v] $where] 2] {*}$next]
+    }
+    table {Corner {Lowest (V)} {Step (V)} {Next step down (V)} {Turn-ons a period} {Reverse charge (%)}} $rows
+}
+
+# The buffer's hold time with the generator still
+proc sheet::hold_table {path} {
+    variable hold_header
+    set rows {}
+    foreach record [read_csv $path $hold_header] {
+        set where [dict get $record line]
+        lappend rows [list [dict get $record corner] \
+                          [fixed [number [dict get $record iq_low_ua] $where] 3] \
+                          [fixed [number [dict get $record iq_high_ua] $where] 3] \
+                          [fixed [number [dict get $record hold_s] $where] 2]]
+    }
+    table {Corner {Current at 1.6 V (uA)} {Current at 2.2 V (uA)} {Hold, 2.2 to 1.6 V (s)}} $rows
+}
+
+# One burst on the transistors against the model, in a sentence
+proc sheet::burst_check {path} {
+    variable burst_check_header
+    set numbers [single_record $path $burst_check_header {burst checks}]
+    dict with numbers {}
+    return "One burst on the transistors at [fixed $amp_v 2] V peak and [figure $freq_hz] Hz,\
+            from the buffer preset to 0.9 times the amplitude, takes the buffer down to\
+            [fixed $transistor_lowest_v 3] V, against [fixed $model_lowest_v 3] V on the model\
+            ([fixed $error_mv 1] mV)."
 }
 
 # A run record holds lines of "key: value", with command, commit and date.
@@ -785,6 +907,11 @@ proc sheet::assemble {template inputs} {
             AREA {lappend lines [area [input $inputs report] odiode]}
             CHECK {lappend lines [check [input $inputs check]]}
             FAILURES {lappend lines [failures [input $inputs failures]]}
+            LOAD   {lappend lines [load_table [input $inputs load]]}
+            SOURCE {lappend lines [source_table [input $inputs source]]}
+            LOWEST {lappend lines [lowest_table [input $inputs lowest]]}
+            HOLD   {lappend lines [hold_table [input $inputs hold]]}
+            BURST_CHECK {lappend lines [burst_check [input $inputs burstcheck]]}
             default {
                 fail "template line $line_number: unknown placeholder @$name@"
             }
@@ -821,7 +948,7 @@ proc sheet::main {arguments} {
                 dict lappend inputs values $name $path
             }
             -loss - -sweep - -model - -burst - -check - -run - -sweeprun - -failures - -offset -
-            -report {
+            -report - -load - -source - -lowest - -hold - -burstcheck {
                 dict set inputs [string range $argument 1 end] $value
             }
             default {
@@ -831,7 +958,7 @@ proc sheet::main {arguments} {
     }
     if {[llength $positional] != 2} {
         fail "usage: tclsh datasheet.tcl TEMPLATE OUTPUT \[-values NAME=PATH ...\]\
-              \[-loss|-sweep|-model|-burst|-check|-run|-sweeprun|-failures|-offset|-report PATH ...\]"
+              \[-loss|-sweep|-model|-burst|-check|-run|-sweeprun|-failures|-offset|-report|-load|-source|-lowest|-hold|-burstcheck PATH ...\]"
     }
     lassign $positional template output
 

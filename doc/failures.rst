@@ -462,6 +462,51 @@ decision off, and it moves with every change of the solver's settings:
 
 A tighter tolerance only moves the flips, so the design must leave the
 solver no second state to land in while a timer's output switches, or
-keep the switching edges inside steps that the control resolves; neither
-is done yet. The dwell latch stays on branch dwell-latch, with these
-fixes and runs.
+keep the switching edges inside steps that the control resolves. One hold
+with no second state would pass the decision through a switch that the
+timers open only once both have run out, and keep it on a capacitor while
+either runs; at rest the switch follows the decision, as now. Its
+schematic (branch dwell-latch, commit a48aec0, not drawn) gave no false
+turn-on in the stress deck at ss_cold with either truncation-error factor,
+minimum times of 66 and 107 us and trips of 179.5 and 5.5 mV at tt, and
+0.745 uA with the switch let go at tt, 85 C, 1.6 V (``signoff sim`` of the
+dwell, trip and quiescent benches with the comparator as schematic and the
+other blocks drawn). Behind the coil at tt, though, one settling period from
+a preset of 2.21683 V still moved out by +1.85 mV where its neighbours moved
+0.05 mV, with turn-ons at the same instants: 1.9 us after the first
+turn-on, in one step of 20 ns, the converter swapped the generator's
+terminals (inp from 2.22 to 0 V, inn from 0 to 2.19 V) while the coil
+carried 14 uA, and the coil, now driven the wrong way, built up to 2.3 mA,
+0.20 uC in that half wave against 0.11 uC. A coil at so low a current does
+not pin the terminals, so the cross-coupled converter has two states there
+as well, and the solver lands in the other one, as in note 19. That must be
+resolved too before the coil rows can be judged. The
+dwell latch and this hold stay on branch dwell-latch, with these fixes and
+runs.
+
+24. A model switch left half on at light load
+=============================================
+
+At 1 MOhm, tt, 2.75 V over eight periods the model gave 77.10 % against
+74.56 % on the transistors (+2.54 points, model bench of ``signoff sim
+signoff/odiode.toml model --corner tt`` on 5ecfa1d), and 92.54 % against
+92.96 % at 200 kOhm. Its gate never fell below 1.62 V at 1 MOhm and 1.34 V at
+200 kOhm (the transistors' went to 0 V), so it counted no turn-on. The model
+read the switch state back from the gate and moved its trip with it, so
+at a small current the switch, half on, held the sense voltage on a trip
+halfway between the turn-on and turn-off trips, as a linear regulator. Given
+a state of its own that sets its trip and settles in 20 ns, the model turns
+on fully and gives 78.88 % at 1 MOhm (+4.32 points) and 94.11 % at 200 kOhm.
+
+That left the comparator's own loss near its trips, which the loss bench
+showed at 1 MOhm (``signoff sim signoff/odiode.toml loss --corner tt --at
+rload=1000000 --at periods=8``): the comparator and driver took 2.02 uW
+against 1.36 uW at rest. The comparator ramps at 2.75 V show where: while
+off, its input draws from anode a current that grows by e for every 60 mV
+that anode rises towards out (0.32 uA at anode equal to out), and while on,
+its decision stage draws from out up to 26 uA over the last 3 mV before the
+turn-off trip, growing as the square of the distance below about 5.3 mV.
+Both are now in the model, fitted on the slow ramps, and the model bench
+gives +0.64 points at 1 MOhm and +0.45 at 200 kOhm. Both currents are
+losses of the circuit as well as of the model: at 1 MOhm the comparator and
+driver take 0.66 uW more than at rest, 6.6 % of the 9.97 uW input.

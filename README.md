@@ -14,8 +14,10 @@ handle a generator with a coil's inductance: the coil's current starts from
 zero at each turn-on and kicks the anode at each turn-off, and with 32 mH
 behind 1 kOhm the switch turns on 3 times a period at ss_cold and 6 times at
 ff_hot (failure note 17). A comparator that keeps each state for a minimum
-time was designed and drawn for this, but its extracted runs broke rows that
-this one meets, so it is not part of the IP (failure note 22).
+time was designed and drawn for this; extracted, it turns on twice a period
+behind that coil at every corner, but in simulation its latch can flip while
+set and reset are idle, which breaks rows that this one meets, so it is not
+part of the IP (failure notes 22 and 23).
 
 ```
             converter                          pass switch
@@ -48,22 +50,24 @@ by Magic with capacitance only and wired by the schematic top level
 (`signoff run signoff/odiode.toml`). The offset row's 30 mismatch samples
 run on the same extracted blocks, and the model rows compare the Verilog-A
 model, calibrated on those blocks, with them. All figures in this section
-come from one `make datasheet` run, which makes the three sign-off runs, on
-commit 920b81e on 2026-12-22 (`spec/values.csv` of each); the same command in
-a clean clone of commit c033b04, which made the datasheet, gave the same
-figures.
+come from one `make datasheet` run, which makes the three sign-off runs, in
+a clean clone of commit 64fdc98 with an empty HOME on 2026-12-23
+(`spec/values.csv` of each), the run that made the datasheet; an earlier run
+on commit d9b43e4, whose circuit is the same but whose model lacked the
+comparator's own state and its currents near the trips, gave the same
+figures for every row but the model rows.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
 | efficiency_typical | at least 85 % | 95.96 % | tt amp=2.75 rload=20000 | met |
 | efficiency_high_amplitude | at least 75 % | 95.45 % | ff_hot amp=2.75 rload=20000 | met |
-| efficiency_low_amplitude | at least 75 % | 94.48 % | ff_hot amp=2.0 rload=50000 | met |
+| efficiency_low_amplitude | at least 75 % | 94.47 % | ff_hot amp=2.0 rload=50000 | met |
 | cold_start | at most 60 ms | 1.421 ms | ss_cold | met |
-| reverse_high_amplitude | at most 5 % | 0.01579 % | ss_cold amp=2.75 rload=20000 | met |
-| reverse_low_amplitude | at most 5 % | 0.006961 % | ss_cold amp=2.0 rload=50000 | met |
+| reverse_high_amplitude | at most 5 % | 0.01641 % | ss_cold amp=2.75 rload=20000 | met |
+| reverse_low_amplitude | at most 5 % | 0.006963 % | ss_cold amp=2.0 rload=50000 | met |
 | quiescent_current | at most 2 uA | 0.6988 uA | tt | met |
-| comparator_offset | -30 to 30 mV | -2.19 to 5.45 mV | tt, mean and 3 sigma of 30 samples | met |
-| model_agreement | -3 to 3 points | 0.0437 points | tt amp=2.75 rload=20000 | met |
+| comparator_offset | -30 to 30 mV | -2.17 to 5.45 mV | tt, mean and 3 sigma of 30 samples | met |
+| model_agreement | -3 to 3 points | 0.0451 points | tt amp=2.75 rload=20000 | met |
 | function_typical | at least 2.1 V | 2.226 V | tt amp=2.75 rload=20000 | met |
 | function_corners | at least 1.6 V | 1.757 V | ff_hot amp=2.0 rload=50000 | met |
 | single_pulse_high_amplitude | exactly 2 | 2 | every corner, amp=2.75 rload=20000 | met |
@@ -84,11 +88,14 @@ loss budget to the input energy.
 | restart_after_decay | at most 20 ms | 1.374 ms | ss_cold | met |
 | cold_start_body_pnp | at most 60 ms | 1.402 ms | ss_cold | met |
 | idle_current_on_state | at most 2 uA | 1.047 uA | ff_hot temp=85 vdd=3.3 | met |
-| light_load_reverse | at most 5 % | 0.0719 % | ss_cold amp=2.75 periods=8 rload=1000000 | met |
+| light_load_reverse | at most 5 % | 0.0720 % | ss_cold amp=2.75 periods=8 rload=1000000 | met |
 | light_load_pulses | at most 2 | 2 | tt amp=2.0 periods=8 rload=200000 | met |
-| loss_closure | -0.5 to 0.5 % | -1.2e-10 % | tt amp=2.75 rload=20000 | met |
-| model_agreement_light | -3 to 3 points | 0.156 points | tt, 2.0 V peak, 50 kOhm | met |
-| model_agreement_source | -3 to 3 points | 0.0450 points | tt, 2.75 V peak behind 5 kOhm | met |
+| loss_closure | -0.5 to 0.5 % | -7.2e-11 % | tt amp=2.75 rload=20000 | met |
+| model_agreement_light | -3 to 3 points | 0.0444 points | tt, 2.0 V peak, 50 kOhm | met |
+| model_agreement_source | -3 to 3 points | 0.0384 points | tt, 2.75 V peak behind 5 kOhm | met |
+| model_agreement_200k | -1 to 1 points | 0.446 points | tt, 2.75 V peak, 200 kOhm | met |
+| model_agreement_1meg | -1 to 1 points | 0.637 points | tt, 2.75 V peak, 1 MOhm | met |
+| model_coldstart | -20 to 20 % | -0.214 % | tt, 2.0 V peak, 168 Hz, 2.05 kOhm, 100 nF | met |
 | model_turnoff_trip | at least 0 mV | 2.52 mV | tt amp=2.75 rload=20000 | met |
 
 The drawn blocks and the drawn top level are signed off in their own
@@ -103,23 +110,24 @@ drawn rectifier, top-level wiring included, has one row at tt.
 | switch_resistance | at most 300 Ohm | 239.5 Ohm | ss_cold | met |
 | driver_gate_rise | at most 0.5 us | 0.2244 us | tt | met |
 | bias_block_startup | at least 10 nA | 56.92 nA | ss_cold | met |
-| comparator_turnon | 60 to 150 mV | 125.8 mV | ff_hot | met |
+| comparator_turnon | 60 to 150 mV | 125.7 mV | ff_hot | met |
 | top_efficiency | at least 85 % | 95.96 % | tt amp=2.75 rload=20000 | met |
 
 The sign-off prints SIGNOFF PASS for `signoff/odiode.toml`,
 `signoff/odiode_blocks.toml` and `signoff/odiode_top.toml` in that run. The
 planted faults are caught: an opened bias start-up leg and a comparator sink
 string left out (which moves the model's fitted turn-off trip to -5.2 mV and
-fails model_turnoff_trip) in the rectifier, and a contact row left out of the
-pass switch in the blocks; the top level has none. Only a last line of
-SIGNOFF PASS is signed off. `signoff/pending`, which `make test` prints after
-the three runs, holds items of the project's own that are not met or not
+fails model_turnoff_trip) in the rectifier, a contact row left out of the
+pass switch in the blocks, and a probe label made a LEF pin in the top
+level, whose configuration also judges the LEF abstract (signoff's `lef`
+check). Only a last line of SIGNOFF PASS is signed off. `signoff/pending`,
+which `make test` prints after the three runs, holds items of the project's own that are not met or not
 built. Under 30-sample mismatch of the extracted blocks, one run of 180 at
 a 1 MOhm load (ss_cold, 2.75 V) returns 7.88 % of its forward charge
 against 5 % (design review, section 3, and failure note 16), while up to a
 5 kOhm source every one of 540 mismatch runs turns the switch on twice a
-period. The comparator does not hold a coil source (failure notes 17 and
-22), its turn-off trip less three sigma is not above zero at every corner
+period. The comparator does not hold a coil source (failure notes 17, 22
+and 23), its turn-off trip less three sigma is not above zero at every corner
 (failure note 21), and the 50 Hz mismatch guards are listed there with
 their state. This IP has no logic, so it has no logic bench, flow or logic
 fault.
@@ -138,7 +146,53 @@ gate, cmp, vbn and vbp for probes of the extracted netlist.
 The picture is drawn from the built GDS by `doc/plots/layout.py` (`make
 picture`).
 
-## 3 Use
+## 3 Integration
+
+The IP is one hard macro, `odiode`, for the sensor node's chip. Its views:
+
+| View | File | Made by |
+|------|------|---------|
+| layout | `build/layout/odiode.gds` | `make layout` |
+| abstract | `build/layout/odiode.lef` | `make layout` (from the .mag by `layout/lef.tcl`) |
+| netlist stub | `cells/odiode.v` | committed; `make unit` reads it with Yosys |
+| schematic | `cells/odiode.spice` and the blocks it includes | committed |
+| extracted netlist | `build/extracted/odiode.spice` | `make pex` |
+| behavioural model | `build/model/odiode.osdi` from `model/odiode.va` | `make model` |
+
+The GDS and LEF are built, not committed. The sign-off's `lef` check in
+`signoff/odiode_top.toml` judges the LEF against the layout, and
+`tests/views.test` checks that Yosys (`read_verilog` and `read_slang`) reads
+the stub with the top cell's ports in its order, inp, inn, out, vss. The stub
+is a black box: the macro has no logic.
+
+The footprint is 143.5 by 89.36 um (12,823 um2), LEF class BLOCK. The pins,
+in um from the lower left corner of the footprint (the LEF's ORIGIN shifts
+the drawing's own coordinates by 1.0 and 8.0 um):
+
+| Pin | Layer | x | y | Where |
+|-----|-------|---|---|-------|
+| inn | met3 | 12.8 to 13.8 | 0 to 8.5 | on the bottom edge |
+| inp | met3 | 14.2 to 15.2 | 0 to 8.5 | on the bottom edge |
+| out | met4 | 38.5 to 39.5 | 39.6 to 88.46 | a strap ending 0.9 um below the top edge |
+| vss | met2 | 0 to 143.5 | 4.0 to 6.0 | a strap across the whole width near the bottom |
+
+All other metal, from li1 to met4, and the n-well are obstruction.
+
+What the IP expects around it:
+
+- **Generator.** inp and inn take a floating generator, neither terminal tied
+  to vss or to any supply: 2.0 to 2.75 V peak, 50 to 500 Hz, behind 1 to
+  5 kOhm. The converter references the terminals to vss itself.
+- **Buffer and load.** out needs an external buffer capacitor to vss; the
+  locked rows use 10 uF (100 nF for the cold start) and loads from 20 kOhm to
+  1 MOhm, with the buffer between 1.6 and 3.3 V. out is also the supply of
+  the comparator, driver and bias, so the IP has no supply pin and no
+  enable.
+- **Pads and ESD.** The IP has none. Pads, their ESD protection and the
+  wiring to the generator and the buffer capacitor belong to the
+  integrator.
+
+## 4 Use
 
 The main job runs the whole rectifier on transistors at 2.75 V peak, 500 Hz,
 1 kOhm, into a 10 uF buffer preset to its settled voltage and a 20 kOhm load,
@@ -160,16 +214,26 @@ which every simulation of the sign-off loads:
     make model
 
 The sign-off's model bench fits the model to runs of the extracted blocks at
-tt and compares it with the transistors in the rectify bench at three points.
-The model then sweeps amplitude and frequency and feeds a duty-cycled sensor
-node, with one transistor run at 50 Hz as a check (about 3 minutes, not part
-of CI, written to `build/sweep`):
+tt and compares it with the transistors in the rectify bench at five points,
+two of them the sleeping node's 200 kOhm and 1 MOhm loads, and in a cold
+start from an empty buffer. The model then
+sweeps amplitude and frequency and feeds a duty-cycled sensor node, with one
+transistor run at 50 Hz and one burst on the transistors as checks (about 5
+minutes, not part of CI, written to `build/sweep`):
 
     make sweep
 
+The datasheet's curves and tables against load (5 kOhm to 1 MOhm at tt,
+ss_cold and ff_hot), source resistance (1 to 5 kOhm at tt, both locked
+points) and amplitude (the lowest working amplitude of each corner), and the
+buffer's hold time with the generator still, come from runs of the extracted
+blocks written to `build/datasheet/curves`:
+
+    make curves
+
 The datasheet `doc/datasheet.rst` and its plots are made afresh from the
-three sign-off runs, 300 offset samples and the sweep, all on one commit
-(about a quarter of an hour on 8 cores):
+three sign-off runs, 300 offset samples, the curves and the sweep, all on
+one commit (about half an hour on 8 cores):
 
     make datasheet
 
@@ -202,25 +266,25 @@ Other targets are `make coldstart CORNER=ss TEMP=-20`, `make offset` (300
 fixed-seed mismatch samples of the comparator, with mean and sigma),
 `make quiescent`, `make bias`, `make restart` and `make picture`.
 
-## 4 Tools
+## 5 Tools
 
 The project needs ngspice 45, Magic 8.3 with the sky130A PDK (read from
-`$PDK_ROOT`), OpenVAF, Tcl 8.6 with tcllib, GNU make and the `signoff`
-command, which is the project's sign-off and runs KLayout and netgen for DRC
-and LVS. Only a last line of SIGNOFF PASS is signed off. The datasheet's plots
-need gnuplot, which `make datasheet` installs from Debian's `gnuplot-nox`
+`$PDK_ROOT`), OpenVAF, Yosys (for the stub's test), Tcl 8.6 with tcllib,
+GNU make and the `signoff` command, which is the project's sign-off and
+runs KLayout and netgen for DRC and LVS. Only a last line of SIGNOFF PASS
+is signed off. The datasheet's plots need gnuplot, which `make datasheet` installs from Debian's `gnuplot-nox`
 where it is missing. The layout picture needs the klayout Python module of
 `$PYTHON_EXE`.
 
-## 5 Files
+## 6 Files
 
 | Folder | Contents |
 |--------|----------|
-| cells | one subcircuit a block, and the top `odiode` |
-| layout | one Magic Tcl script a block, the top level and their shared procedures |
+| cells | one subcircuit a block, the top `odiode`, and its Verilog stub |
+| layout | one Magic Tcl script a block, the top level, its LEF abstract and their shared procedures |
 | benches | ngspice decks, one a bench, and the model and loss benches |
 | model | the Verilog-A model, its fits, fixtures and sweep |
-| measure | Tcl reductions of the bench waveforms |
+| measure | Tcl reductions of the bench waveforms, and of run folders into the datasheet's curves |
 | tests | tcltest cases, their waveforms and the planted faults |
 | signoff | sign-off configurations, the locked limits and the pending list |
 | doc | datasheet and its generator, design review, failure notes, plots and their generators |
