@@ -26,13 +26,15 @@ namespace eval model {
 
     # the locked point, two points that show the model is not tuned to it, and
     # the sleeping node's light loads, measured over eight periods as the
-    # light-load rows are
+    # light-load rows are. At 1 MOhm the switch turns on in only some half
+    # waves, in a pattern that eight periods do not average out, so that
+    # point takes 32.
     variable points {
         {}      {}
         _light  {amp 2.0 rload 50k}
         _source {rsrc 5k}
         _200k   {rload 200k periods 8}
-        _1meg   {rload 1meg periods 8}
+        _1meg   {rload 1meg periods 32}
     }
 }
 
@@ -186,7 +188,7 @@ proc model::comparator_runs {folder header netlist} {
     set parameters [dict create v_start [dict get $high_figures v_start]]
     foreach name {
         trip_on trip_off tau_on tau_off iq_off iq_on ia_off ia_on
-        ia_sense sense_slope k_cross v_cross
+        ia_sense sense_slope sense_knee k_cross v_cross
     } {
         lassign [fit::line $low [dict get $low_figures $name] $high [dict get $high_figures $name]] \
             offset slope
@@ -287,6 +289,7 @@ proc model::main {} {
         lappend lines ia_on_${name}_ua    [expr {1e6 * [dict get $figures ia_on]}]
         lappend lines ia_sense_${name}_ua [expr {1e6 * [dict get $figures ia_sense]}]
         lappend lines sense_slope_${name}_mv [expr {1e3 * [dict get $figures sense_slope]}]
+        lappend lines sense_knee_${name}_mv [expr {1e3 * [dict get $figures sense_knee]}]
         lappend lines k_cross_${name}_a_per_v2 [dict get $figures k_cross]
         lappend lines v_cross_${name}_mv  [expr {1e3 * [dict get $figures v_cross]}]
     }

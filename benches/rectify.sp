@@ -15,15 +15,22 @@ odiode rectify bench
 .param search_shift = 0
 .param periods = 1
 .param tcoil = 0
+.param cwind = 0
 .param tmax  = 0.5u
 
 * generator, floating behind its source resistance
 * A coil generator has the inductance tcoil * rsrc in series, since its
 * resistance and inductance both grow with the square of the turns; a zero
-* tcoil leaves the resistive source of the locked rows.
+* tcoil leaves the resistive source of the locked rows. cwind is the
+* winding's own capacitance across its terminals. The coil rows take 32 us
+* (32 mH at 1 kOhm, 160 mH at 5 kOhm) and 20 pF, whose resonance at 200 and
+* 89 kHz lies far above the drive. Without cwind a coil carrying a few uA
+* leaves the terminals free, and the solver can swap them in one step
+* (failure note 25).
 vgen   gen_p inn   sin(0 {amp} {freq})
 rsrc   gen_p gen_l {rsrc}
 lsrc   gen_l gen_s {tcoil * rsrc}
+cwind  gen_s inn   {cwind}
 vsense gen_s inp   0
 
 * rectifier and its external buffer

@@ -31,7 +31,7 @@ namespace eval sheet {
         _light  {2.0 V peak, 50 kOhm load}
         _source {2.75 V peak behind 5 kOhm, 20 kOhm load}
         _200k   {2.75 V peak, 200 kOhm load, eight periods}
-        _1meg   {2.75 V peak, 1 MOhm load, eight periods}
+        _1meg   {2.75 V peak, 1 MOhm load, 32 periods}
     }
     variable model_figures {efficiency_model%s_pct efficiency_transistor%s_pct error%s_pts}
     variable units {

@@ -510,3 +510,29 @@ Both are now in the model, fitted on the slow ramps, and the model bench
 gives +0.64 points at 1 MOhm and +0.45 at 200 kOhm. Both currents are
 losses of the circuit as well as of the model: at 1 MOhm the comparator and
 driver take 0.66 uW more than at rest, 6.6 % of the 9.97 uW input.
+
+25. A coil leaving the generator's terminals free
+=================================================
+
+With the dwell hold drawn (commit 5ca2315), the coil bench at tt, 2.75 V,
+20 kOhm still gave two settling periods of sixteen in its preset search
+that moved out by +1.88 and +1.83 mV where the others moved -0.05 mV
+(``signoff sim signoff/odiode.toml coil --corner tt --at periods=8`` with
+the coil row's other values), as the schematic hold had done in a run of
+the same bench. One such period of the schematic run, rerun alone from its
+preset of 2.21683 V, showed the cause. 1.9 us after a turn-on, with the
+coil carrying 14 uA, the decision fell within the minimum on time, as it
+must while the coil current is still small. In that same step of about
+30 ns the converter swapped the terminals, inp going from 2.22 to 0 V and
+inn from 0 to 2.21 V. The coil, then driven the wrong way, built up to
+2.3 mA. Nothing in the bench held the terminals' difference, since a few
+uA of coil current cannot, and the terminals' own capacitance is a few pF,
+so the solver landed the cross-coupled converter in its other state.
+
+A real coil has tens of pF across its winding. With 20 pF there (the
+rectify deck's cwind), six runs of the coil bench at tt, ss_cold and ff_hot
+at both coil points, each with eight measured periods (``signoff sim
+signoff/odiode.toml coil --at periods=8 --at cwind=20e-12`` with the rows'
+other values), had no settling period that jumped, and every measured
+period turned on twice, with at least 99.43 % of the forward charge through
+the channel. The coil rows now take 20 pF.

@@ -15,10 +15,11 @@ namespace eval fit {
     variable start_floor 0.3
 
     # The input current while off is fitted up to 10 mV below the turn-on
-    # trip, where the comparator starts to flip. The crossing current is
+    # trip, where the comparator starts to flip, on some 100 rows. The crossing current is
     # fitted from a tenth of its peak while the gate is below 5 % of out, and
     # a peak below 1 % of the held current is taken as none.
     variable sense_gap   0.01
+    variable sense_rows  100
     variable cross_share 0.1
     variable cross_floor 0.01
     variable gate_low    0.05
@@ -289,18 +290,32 @@ proc fit::rows_before {data from to direction} {
 
 # Input current while off: the anode current above its value at rest, on
 # the slow rise from its start to sense_gap below the turn-on trip, as
-# ia_sense * exp(vdiff / sense_slope). Returns {ia_sense sense_slope}.
+# ia_sense * ln(1 + exp((vdiff - sense_knee) / (2 sense_slope)))^2, by least
+# squares on its log, from a coarse grid and then a pattern search that
+# halves its steps. Returns {ia_sense sense_slope sense_knee}.
 proc fit::sense {data window rest trip} {
     variable sense_gap
+    variable sense_rows
     lassign $window from to
     lassign [rows_before $data $from $to fall] first crossing
-    set xs {}
-    set ys {}
+    set rows {}
     for {set row $first} {$row < $crossing} {incr row} {
-        set vdiff [lindex [dict get $data vdiff] $row]
-        if {$vdiff > $trip - $sense_gap} {
+        if {[lindex [dict get $data vdiff] $row] > $trip - $sense_gap} {
             break
         }
+        lappend rows $row
+    }
+    if {[llength $rows] < 3} {
+        fail "the slow rise holds fewer than three rows below the turn-on trip"
+    }
+    set stride [expr {max(1, [llength $rows] / $sense_rows)}]
+    set xs {}
+    set ys {}
+    foreach row $rows {
+        if {($row - $first) % $stride} {
+            continue
+        }
+        set vdiff [lindex [dict get $data vdiff] $row]
         set excess [expr {[lindex [dict get $data ianode] $row] - $rest}]
         if {$excess <= 0} {
             fail [format "anode current at %.4g V below the turn-on trip is not above its value at rest" \
@@ -309,14 +324,73 @@ proc fit::sense {data window rest trip} {
         lappend xs $vdiff
         lappend ys [expr {log($excess)}]
     }
-    if {[llength $xs] < 3} {
-        fail "the slow rise holds fewer than three rows below the turn-on trip"
-    }
-    lassign [least_squares $xs $ys] offset slope
-    if {$slope <= 0} {
+    lassign [least_squares $xs $ys] offset rise
+    if {$rise <= 0} {
         fail "anode current while off does not rise towards the turn-on trip"
     }
-    list [expr {exp($offset)}] [expr {1.0 / $slope}]
+
+    # coarse grid
+    set best {}
+    for {set i 0} {$i <= 20} {incr i} {
+        set knee [expr {-0.3 + 0.04 * $i}]
+        for {set j 0} {$j <= 19} {incr j} {
+            set slope [expr {0.01 + 0.01 * $j}]
+            set result [inversion_error $xs $ys $knee $slope]
+            if {$best eq {} || [lindex $result 0] < [lindex $best 0]} {
+                set best [list {*}$result $knee $slope]
+            }
+        }
+    }
+
+    # pattern search, diagonals included, since knee and slope trade off
+    lassign $best error scale knee slope
+    set size 0.02
+    while {$size > 1e-8} {
+        set moved 0
+        foreach {dk ds} {1 0 -1 0 0 1 0 -1 1 1 -1 -1 1 -1 -1 1} {
+            set trial_knee [expr {$knee + $dk * $size}]
+            set trial_slope [expr {$slope + $ds * $size / 4}]
+            if {$trial_slope <= 0.001} {
+                continue
+            }
+            set result [inversion_error $xs $ys $trial_knee $trial_slope]
+            if {[lindex $result 0] < $error} {
+                lassign $result error scale
+                set knee $trial_knee
+                set slope $trial_slope
+                set moved 1
+            }
+        }
+        if {!$moved} {
+            set size [expr {$size / 2}]
+        }
+    }
+    list $scale $slope $knee
+}
+
+# ln(1 + exp(x)) without overflow
+proc fit::soft {x} {
+    if {$x > 30} {
+        return $x
+    }
+    expr {log(1 + exp($x))}
+}
+
+# Squared log misses of the inversion law through the points with the best
+# scale, which has a closed form for a fixed knee and slope. Returns
+# {error scale}.
+proc fit::inversion_error {xs ys knee slope} {
+    set misses {}
+    foreach x $xs y $ys {
+        set level [soft [expr {($x - $knee) / (2 * $slope)}]]
+        lappend misses [expr {$y - 2 * log($level)}]
+    }
+    set mean [expr {[tcl::mathop::+ {*}$misses] / [llength $misses]}]
+    set error 0.0
+    foreach miss $misses {
+        set error [expr {$error + ($miss - $mean) ** 2}]
+    }
+    list $error [expr {exp($mean)}]
 }
 
 # Crossing current while on: the out current above its held value on the
@@ -401,7 +475,7 @@ proc fit::comparator {data schedule} {
     }
 
     # input current while off and crossing current while on, near the trips
-    foreach name {ia_sense sense_slope} value [sense $data [dict get $schedule rise_slow] \
+    foreach name {ia_sense sense_slope sense_knee} value [sense $data [dict get $schedule rise_slow] \
             [dict get $figures ia_off] $trips(rise_slow)] {
         dict set figures $name $value
     }

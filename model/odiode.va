@@ -39,13 +39,16 @@ module odiode_fit(inp, inn, out, vss, anode, gate);
     parameter real ia_on_0  = 0.0;
     parameter real ia_on_1  = 0.0;
 
-    // comparator input current from the anode while off, at v_sense = 0 and
-    // growing by e for every sense_slope that the anode rises towards out,
-    // both linear in out
+    // comparator input current from the anode while off, a channel going
+    // from weak to strong inversion about v_sense = sense_knee as the anode
+    // rises towards out, ia_sense * ln(1 + exp((v_sense - sense_knee) /
+    // (2 sense_slope)))^2, all linear in out
     parameter real ia_sense_0 = 0.0;
     parameter real ia_sense_1 = 0.0;
     parameter real sense_slope_0 = 50m from (0:inf);
     parameter real sense_slope_1 = 0.0;
+    parameter real sense_knee_0 = 0.0;
+    parameter real sense_knee_1 = 0.0;
 
     // crossing current from out while on, k_cross * (v_cross - v_sense)^2 as
     // the sense voltage falls below v_cross towards the turn-off trip, both
@@ -83,7 +86,7 @@ module odiode_fit(inp, inn, out, vss, anode, gate);
     real v_inp, v_inn, v_anode, v_out, v_gate, v_sense;
     real g_n1, g_n2, g_p1, g_p2, g_s;
     real on, decided, trip, decide, enable, want, tau;
-    real i_sense, slope, k_cross, v_cross;
+    real i_sense, slope, knee, inversion, k_cross, v_cross;
 
     // smooth max(x, 0) with corner width k
     analog function real softplus;
@@ -162,9 +165,11 @@ module odiode_fit(inp, inn, out, vss, anode, gate);
         I(state, vss) <+ c_gate / tau_state * (V(state, vss) - decide);
 
         // input current while off, growing as the anode nears the trip
-        i_sense = max(ia_sense_0 + ia_sense_1 * v_out, 0);
-        slope   = max(sense_slope_0 + sense_slope_1 * v_out, 1m);
-        I(anode, vss) <+ i_sense * exp(min(v_sense, trip) / slope) * (1 - decided)
+        i_sense   = max(ia_sense_0 + ia_sense_1 * v_out, 0);
+        slope     = max(sense_slope_0 + sense_slope_1 * v_out, 1m);
+        knee      = sense_knee_0 + sense_knee_1 * v_out;
+        inversion = softplus(min(v_sense, trip) - knee, 2 * slope) / (2 * slope);
+        I(anode, vss) <+ i_sense * inversion * inversion * (1 - decided)
                          * tanh(highest(v_anode, 0) / 0.1);
 
         // crossing current while on, until the comparator flips

@@ -74,7 +74,7 @@ proc model::model_card {parameters} {
         beta_n vt_n knee_n theta_n beta_p vt_p knee_p theta_p
         beta_s vt_s knee_s theta_s is_body n_body
         iq_off_0 iq_off_1 iq_on_0 iq_on_1 ia_off_0 ia_off_1 ia_on_0 ia_on_1
-        ia_sense_0 ia_sense_1 sense_slope_0 sense_slope_1
+        ia_sense_0 ia_sense_1 sense_slope_0 sense_slope_1 sense_knee_0 sense_knee_1
         k_cross_0 k_cross_1 v_cross_0 v_cross_1
         trip_on_0 trip_on_1 trip_off_0 trip_off_1
         tau_on_0 tau_on_1 tau_off_0 tau_off_1 v_start

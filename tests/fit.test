@@ -135,14 +135,14 @@ test fit-lag-none "a fast ramp that trips first fails" -body {
 # back at the turn-off trip less its shift, each edge a straight line over
 # 2 us so that the 1 us samples place it exactly. 0.5 uA is drawn from out
 # and 1 nA from anode while off, and 0.3 uA from out and 0.1 uA from anode
-# while on. On the slow rise the anode draws sense * exp(vdiff / slope)
-# more while off, and on the slow fall out draws k * (cross - vdiff)^2 more
+# while on. On the slow rise the anode draws
+# sense * ln(1 + exp((vdiff - knee) / (2 slope)))^2 more while off, and on the slow fall out draws k * (cross - vdiff)^2 more
 # while on, below cross. Given a start level, out ramps from 0 V to 2 V over
 # 0.5 ms instead, the gate crosses out/2 upwards at the first sample and
 # back down at the second, as in the fixture, and the drive starts where out
 # passes that level.
 
-proc comparator_run {on off tau {start {}} {sense 0.2e-6} {slope 0.05} {k 2.0} {cross 0.006}} {
+proc comparator_run {on off tau {start {}} {sense 0.2e-6} {slope 0.043} {k 2.0} {cross 0.006} {knee 0.013}} {
     set schedule [dict create \
         start     {0 1e-3} \
         idle      {0.5e-3 0.99e-3} \
@@ -205,7 +205,7 @@ proc comparator_run {on off tau {start {}} {sense 0.2e-6} {slope 0.05} {k 2.0} {
         }
         set input 0.0
         if {$t >= 1e-3 && $t < 3e-3} {
-            set input [expr {$sense * exp($vdiff_now / $slope)}]
+            set input [expr {$sense * log(1 + exp(($vdiff_now - $knee) / (2 * $slope))) ** 2}]
         }
         lappend iout [expr {0.5e-6 - 0.2e-6 * $state + $crossing * $state}]
         lappend ianode [expr {(1e-9 + $input) * (1.0 - $state) + 0.1e-6 * $state}]
@@ -222,7 +222,7 @@ test fit-comparator-figures "trips, lags and currents of a known run" -body {
     rounded [fit::comparator {*}[comparator_run 0.08 0.002 4e-6]]
 } -result [dict create v_start 2 trip_on 0.08 trip_off 0.002 tau_on 4e-06 tau_off 4e-06 \
                iq_off 5e-07 ia_off 1e-09 iq_on 3e-07 ia_on 1e-07 \
-               ia_sense 2e-07 sense_slope 0.05 k_cross 2 v_cross 0.006]
+               ia_sense 2e-07 sense_slope 0.043 sense_knee 0.013 k_cross 2 v_cross 0.006]
 
 test fit-comparator-negative "a negative turn-off trip keeps its sign" -body {
     dict get [rounded [fit::comparator {*}[comparator_run 0.08 -0.006 2e-6]]] trip_off
@@ -232,16 +232,16 @@ test fit-comparator-ramped "a ramped buffer gives the start level, not the early
     rounded [fit::comparator {*}[comparator_run 0.08 0.002 4e-6 1.1]]
 } -result [dict create v_start 1.1 trip_on 0.08 trip_off 0.002 tau_on 4e-06 tau_off 4e-06 \
                iq_off 5e-07 ia_off 1e-09 iq_on 3e-07 ia_on 1e-07 \
-               ia_sense 2e-07 sense_slope 0.05 k_cross 2 v_cross 0.006]
+               ia_sense 2e-07 sense_slope 0.043 sense_knee 0.013 k_cross 2 v_cross 0.006]
 
 test fit-comparator-no-crossing "no crossing current gives a zero law" -body {
     lmap name {k_cross v_cross} {
-        dict get [rounded [fit::comparator {*}[comparator_run 0.08 0.002 4e-6 {} 0.2e-6 0.05 0.0]]] $name
+        dict get [rounded [fit::comparator {*}[comparator_run 0.08 0.002 4e-6 {} 0.2e-6 0.043 0.0]]] $name
     }
 } -result {0 0}
 
 test fit-comparator-falling-sense "an anode current that falls towards the turn-on trip fails" -body {
-    fit::comparator {*}[comparator_run 0.08 0.002 4e-6 {} 0.2e-6 -0.05]
+    fit::comparator {*}[comparator_run 0.08 0.002 4e-6 {} 0.2e-6 -0.043]
 } -returnCodes error -result "anode current while off does not rise towards the turn-on trip"
 
 test fit-comparator-no-sense "an anode current at its rest value on the slow rise fails" -body {
