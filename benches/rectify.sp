@@ -140,9 +140,9 @@ end
 * Steps of 2 us let the solver land the latched comparator in the wrong
 * state across a switch edge, and with the dwell latch steps of 1 us did so
 * at light load (failure note 20), so no step is longer than 0.5 us. Behind
-* a coil a step of 0.4 us, and even of 0.1 us, across a turn-on can land the
-* converter with both terminals at one level, so the coil runs step by at
-* most 0.05 us (failure note 19).
+* a coil a step of 0.4 us across a turn-on can land the converter with both
+* terminals at one level, so the coil runs step by at most 0.1 us, which
+* with the winding's capacitance holds (failure notes 19 and 25).
 * A nonzero shift moves the preset off the settled value, to show how little
 * the figures depend on it.
 let value = $preset + $shift

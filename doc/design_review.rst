@@ -633,19 +633,26 @@ yet.
        half wave, and with the generator as a coil the switch turned on 3
        to 20 times a period.
      - major
-     - Open. A comparator with minimum on and off times and a turn-on trip
-       of 150 to 208 mV was designed, drawn and run (failure notes 17 to
-       23) and is kept on branch dwell-latch. Extracted, it turns on twice
-       a period behind the coil at every corner and both points, and with
-       the pair at 31/36 it meets the offset margin at every corner, but
-       the solver flips its latch as a minimum-off timer runs out, which
-       breaks locked rows, so it is not landed.
+     - The comparator keeps each decision for a minimum time. A
+       transmission gate passes the decision to a hold node only once the
+       minimum on time (66 us at tt) and off time (107 us) have run out,
+       and the hold keeps it on a 50 fF capacitor while either runs, so no
+       part of it has a second stable state (failure notes 17 to 23). The
+       turn-on trip rises to 179 mV at tt, which the plan's section 8
+       allows up to about 250 mV, so comparator_turnon's window moves from
+       60 to 150 mV to 120 to 250 mV, and the input pair is 31/36.
      - The coil is the rectify bench with an inductance of tcoil times the
-       source resistance; 32 us (32 mH behind 1 kOhm) gives 3 and 6
-       turn-ons a period at ss_cold and ff_hot with the landed comparator.
-       At 50 Hz behind 5 kOhm the nominal circuit turns on twice a period
-       at every corner and both points, and 1 of 30 mismatch samples at
-       ff_hot four times (section 3). Both stand in the pending list.
+       source resistance and cwind across the winding; 32 us and 20 pF
+       (32 mH behind 1 kOhm) gave 3 and 6 turn-ons a period at ss_cold and
+       ff_hot with the comparator before the dwell hold. With the hold
+       drawn, the coil rows turn on twice a period at every corner and both
+       points, with 99.43 to 99.95 % of the forward charge through the
+       channel, and offset_margin reads +2.21, +0.91 and +3.87 mV at tt,
+       ss_cold and ff_hot (``make test`` on the dwell-latch tree, commit
+       afff8e2, SIGNOFF PASS on odiode_blocks and odiode_top; in odiode
+       every row passed). The 50 Hz and 1 MOhm mismatch guards of
+       ``make mismatch`` are not yet rerun on it (section 3 and the
+       pending list).
    * - RV6
      - ``make sim CORNER=tt`` failed as the first command in a fresh clone,
        because the bench targets did not build the layout and model.
@@ -700,9 +707,8 @@ table.
      - A latch that only forbids a second turn-on turns an early opening
        after turn-on into a lost half wave.
      - critical
-     - The dwell-latch design has no such latch: its minimum on time lets
-       the current build before the turn-off trip is judged. Not landed
-       (RV5).
+     - The comparator has no such latch: its minimum on time lets the
+       current build before the turn-off trip is judged (RV5).
      - The forward charge carried while the gate is low is a rectify
        figure (forward_on_pct) with tcltest cases, and ``make mismatch``
        guards it at 95 %. At 50 Hz behind 5 kOhm every nominal run and
@@ -711,15 +717,17 @@ table.
      - A coil starts each turn-on from zero current, below any positive
        turn-off trip.
      - major
-     - Minimum on time of 48 to 73 us in the dwell-latch design. Not landed.
-     - Coil runs, failure note 17.
+     - A minimum on time of 66 us at tt (comparator_min_on, 40 to 120 us).
+     - The coil rows at every corner and both points (RV5), failure notes
+       17 and 25.
    * - RS3
      - The anode level cannot re-arm the comparator, because the coil rings
        it.
      - major
-     - No re-arm from the anode in the dwell-latch design: a minimum off
-       time of 78 to 118 us, reset while the switch is on. Not landed.
-     - Coil runs, failure note 17.
+     - No re-arm from the anode: a minimum off time of 107 us at tt
+       (comparator_min_off, 60 to 250 us), reset while the switch is on.
+     - The coil rows (RV5) and the dwell_cap fault of the blocks, which a
+       timer capacitor drawn too small fails on comparator_min_off.
    * - RS4
      - The offset bench and the model's trip fit started where a latched
        comparator can rest in either state.
@@ -737,6 +745,6 @@ The reviewers did not check the coil's inductive kick at turn-off, the delay
 at ss, -20 C in detail or the model's error. The model's error is now the
 row model_agreement and its companions of the sign-off, and the delay at
 ss_cold is the DR7 figure; the inductive kick is simulated with the coil
-of RV5 and is not yet handled. Wire resistance is not extracted, so
+of RV5 and handled by the minimum off time. Wire resistance is not extracted, so
 the drawn converter, switch and their straps are simulated with their
 capacitance only.

@@ -535,4 +535,35 @@ at both coil points, each with eight measured periods (``signoff sim
 signoff/odiode.toml coil --at periods=8 --at cwind=20e-12`` with the rows'
 other values), had no settling period that jumped, and every measured
 period turned on twice, with at least 99.43 % of the forward charge through
-the channel. The coil rows now take 20 pF.
+the channel. The six runs again with steps of at most 0.1 us instead of
+0.05 us gave the same turn-ons and forward shares and no settling jump, so
+the coil rows now take 20 pF and 0.1 us, which halves their run time.
+
+26. A light-load model check decided by which half waves turn on
+================================================================
+
+With the dwell hold the model bench gave -5.22 points at 1 MOhm over eight
+periods (model 63.87 %, transistors 69.09 %, ``make test`` on the tree of
+commit 8d433af with the coil rows of note 25). At that load out settles
+where the top of the half wave just reaches the 179 mV turn-on trip, so
+the switch turns on in only some half waves, five times in the eight
+periods on the transistors and four on the model, and each turn-on moves
+an eight-period figure by about a point. Over 32 periods the transistors
+turned on 19 times (67.60 %) and the model 18 times (68.42 %), +0.82
+points.
+
+The comparator's input current, which the anode draws near the top of
+every half wave, sets much of that figure too. The exponential fitted up
+to 10 mV below the turn-on trip missed the 2.75 V ramp of that run by up to
+19 % between 100 mV below out and 123 mV above it, and a channel going from
+weak to strong inversion, ia_sense * ln(1 + exp((v - knee) / (2 slope)))^2,
+by 2.9 % (an offline check of both laws on that ramp). The model now takes
+that law, and the model bench's 1 MOhm point takes 32 periods. It gives
++0.82 points there and +0.89 at 200 kOhm (``signoff sim
+signoff/odiode.toml model --corner tt`` on commit afff8e2).
+
+On the comparator before the dwell hold, the same 32 periods give +1.21
+points with the exponential law and +1.46 with the inversion law
+(transistors 73.56 % with 46 turn-ons, against 74.56 % over eight periods),
+where its row over eight periods read +0.64 points. That comparator's
+model row stood on eight periods only.

@@ -45,7 +45,7 @@ module odiode_fit(inp, inn, out, vss, anode, gate);
     // (2 sense_slope)))^2, all linear in out
     parameter real ia_sense_0 = 0.0;
     parameter real ia_sense_1 = 0.0;
-    parameter real sense_slope_0 = 50m from (0:inf);
+    parameter real sense_slope_0 = 50m;
     parameter real sense_slope_1 = 0.0;
     parameter real sense_knee_0 = 0.0;
     parameter real sense_knee_1 = 0.0;
@@ -58,14 +58,15 @@ module odiode_fit(inp, inn, out, vss, anode, gate);
     parameter real v_cross_0 = 0.0;
     parameter real v_cross_1 = 0.0;
 
-    // comparator trips and lags, linear in out
+    // comparator trips and lags, linear in out; a line may cross zero below
+    // the buffer range, so the lag and slope are clamped where they are used
     parameter real trip_on_0  = 0.1;
     parameter real trip_on_1  = 0.0;
     parameter real trip_off_0 = 1m;
     parameter real trip_off_1 = 0.0;
-    parameter real tau_on_0   = 1u from (0:inf);
+    parameter real tau_on_0   = 1u;
     parameter real tau_on_1   = 0.0;
-    parameter real tau_off_0  = 5u from (0:inf);
+    parameter real tau_off_0  = 5u;
     parameter real tau_off_1  = 0.0;
 
     // out level below which the driver holds the gate low

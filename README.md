@@ -9,15 +9,12 @@ active diode is a PMOS pass switch driven by a common-gate comparator, an
 inverter gate driver and a beta-multiplier bias, all supplied from the buffer.
 The switch gate rests low while the buffer is empty, so the rectifier starts
 from cold through the switch channel with no start-up circuit in the power
-path. The comparator decides by its hysteresis alone, so it does not yet
-handle a generator with a coil's inductance: the coil's current starts from
-zero at each turn-on and kicks the anode at each turn-off, and with 32 mH
-behind 1 kOhm the switch turns on 3 times a period at ss_cold and 6 times at
-ff_hot (failure note 17). A comparator that keeps each state for a minimum
-time was designed and drawn for this; extracted, it turns on twice a period
-behind that coil at every corner, but in simulation its latch can flip while
-set and reset are idle, which breaks rows that this one meets, so it is not
-part of the IP (failure notes 22 and 23).
+path. The comparator keeps each decision for a minimum time, so it also
+handles a generator with a coil's inductance. The minimum on time lets the
+coil's current build from zero before the low turn-off trip is judged, and
+the minimum off time ignores the kick that the coil gives the anode at
+turn-off. Behind 32 mH and 1 kOhm the switch turns on twice a period at
+every corner (design review, RV5).
 
 ```
             converter                          pass switch
@@ -126,9 +123,8 @@ built. Under 30-sample mismatch of the extracted blocks, one run of 180 at
 a 1 MOhm load (ss_cold, 2.75 V) returns 7.88 % of its forward charge
 against 5 % (design review, section 3, and failure note 16), while up to a
 5 kOhm source every one of 540 mismatch runs turns the switch on twice a
-period. The comparator does not hold a coil source (failure notes 17, 22
-and 23), its turn-off trip less three sigma is not above zero at every corner
-(failure note 21), and the 50 Hz mismatch guards are listed there with
+period. Those mismatch runs are of the comparator before the dwell hold,
+and the pending list says which guards have not been rerun on it and
 their state. This IP has no logic, so it has no logic bench, flow or logic
 fault.
 
