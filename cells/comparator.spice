@@ -10,7 +10,7 @@
 * Each PMOS sits in its own n-well tied to its source. Both drains sit one
 * PMOS threshold below out at the trip, because the gain stage is a PMOS from
 * out, so the trip stays put as the buffer moves. The anode side is 31/36
-* as wide, which places the turn-off trip 4.3 to 7.2 mV above zero (ss_cold
+* as wide, which places the turn-off trip 4.6 to 7.5 mV above zero (ss_cold
 * to ff_hot, mean of 30 extracted mismatch samples, sigma 1.2 mV), so that
 * mean less three sigma stays above zero at every corner: the switch opens
 * before the current reverses, also at idle and at light load. The anode
@@ -106,7 +106,7 @@ xmno8b  common8  vbn  vss      vss  sky130_fd_pr__nfet_g5v0d10v5  w=1  l=8
 * While cmp is high (switch off) a strong sink loads the anode side, so the
 * anode must rise until that side carries it too. Switching a current here,
 * ahead of the common-gate gain, leaves the turn-off trip alone. The turn-on
-* trip is 146 to 202 mV (ss_cold to ff_hot), above the anode jump that a
+* trip is 151 to 210 mV (ss_cold to ff_hot), above the anode jump that a
 * 5 kOhm source gives after turn-off, and it costs no body conduction of the
 * switch; its spread matters little, so one short device serves.
 

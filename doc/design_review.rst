@@ -635,10 +635,10 @@ yet.
      - major
      - The comparator keeps each decision for a minimum time. A
        transmission gate passes the decision to a hold node only once the
-       minimum on time (66 us at tt) and off time (107 us) have run out,
+       minimum on time (71 us at tt) and off time (114 us) have run out,
        and the hold keeps it on a 50 fF capacitor while either runs, so no
        part of it has a second stable state (failure notes 17 to 23). The
-       turn-on trip rises to 179 mV at tt, which the plan's section 8
+       turn-on trip rises to 180 mV at tt, which the plan's section 8
        allows up to about 250 mV, so comparator_turnon's window moves from
        60 to 150 mV to 120 to 250 mV, and the input pair is 31/36.
      - The coil is the rectify bench with an inductance of tcoil times the
@@ -717,14 +717,14 @@ table.
      - A coil starts each turn-on from zero current, below any positive
        turn-off trip.
      - major
-     - A minimum on time of 66 us at tt (comparator_min_on, 40 to 120 us).
+     - A minimum on time of 71 us at tt (comparator_min_on, 40 to 120 us).
      - The coil rows at every corner and both points (RV5), failure notes
        17 and 25.
    * - RS3
      - The anode level cannot re-arm the comparator, because the coil rings
        it.
      - major
-     - No re-arm from the anode: a minimum off time of 107 us at tt
+     - No re-arm from the anode: a minimum off time of 114 us at tt
        (comparator_min_off, 60 to 250 us), reset while the switch is on.
      - The coil rows (RV5) and the dwell_cap fault of the blocks, which a
        timer capacitor drawn too small fails on comparator_min_off.

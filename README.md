@@ -112,11 +112,13 @@ drawn rectifier, top-level wiring included, has one row at tt.
 
 The sign-off prints SIGNOFF PASS for `signoff/odiode.toml`,
 `signoff/odiode_blocks.toml` and `signoff/odiode_top.toml` in that run. The
-planted faults are caught: an opened bias start-up leg and a comparator sink
-string left out (which moves the model's fitted turn-off trip to -5.2 mV and
-fails model_turnoff_trip) in the rectifier, a contact row left out of the
-pass switch in the blocks, and a probe label made a LEF pin in the top
-level, whose configuration also judges the LEF abstract (signoff's `lef`
+planted faults are caught: an opened bias start-up leg, a comparator sink
+string left out (which moves the model's fitted turn-off trip below zero and
+fails model_turnoff_trip) and dwell timers tied straight to vss (which lets
+the switch fire several times a period behind the coil and fails
+coil_pulses_high) in the rectifier, a contact row left out of the pass
+switch and a timer capacitor drawn too small in the blocks, and a probe
+label made a LEF pin in the top level, whose configuration also judges the LEF abstract (signoff's `lef`
 check). Only a last line of SIGNOFF PASS is signed off. `signoff/pending`,
 which `make test` prints after the three runs, holds items of the project's own that are not met or not
 built. Under 30-sample mismatch of the extracted blocks, one run of 180 at
