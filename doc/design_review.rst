@@ -249,8 +249,9 @@ crossings`` as a whole on commit 4e68683, whose circuits are those of
 converter, switch and driver benches (``signoff sim CONFIG BENCH --corner C
 --samples 0``), come from commit e548eb2 and were not rerun, nor run at
 ff_hot_low: those four blocks have not changed since, and the comparator,
-which has, loads none of those benches. The following table gives the
-figures.
+which has, loads none of those benches. The table is of the comparator
+before the dwell hold; ``make crossings`` has not been rerun on the landed
+comparator. The following table gives the figures.
 
 .. list-table::
    :header-rows: 1
@@ -648,11 +649,12 @@ yet.
        drawn, the coil rows turn on twice a period at every corner and both
        points, with 99.43 to 99.95 % of the forward charge through the
        channel, and offset_margin reads +2.21, +0.91 and +3.87 mV at tt,
-       ss_cold and ff_hot (``make test`` on the dwell-latch tree, commit
-       afff8e2, SIGNOFF PASS on odiode_blocks and odiode_top; in odiode
-       every row passed). The 50 Hz and 1 MOhm mismatch guards of
-       ``make mismatch`` are not yet rerun on it (section 3 and the
-       pending list).
+       ss_cold and ff_hot (``make test`` on commit d7a86a2, SIGNOFF PASS
+       on all three configurations). ``make mismatch`` on it was stopped
+       after 19 of 30 samples at ss_cold, 50 Hz behind 5 kOhm, each with
+       two turn-ons a period; the rest of its guards and ``make
+       crossings`` are not yet rerun on it (section 3 and the pending
+       list).
    * - RV6
      - ``make sim CORNER=tt`` failed as the first command in a fresh clone,
        because the bench targets did not build the layout and model.

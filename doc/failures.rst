@@ -291,8 +291,8 @@ lets the coil's current build before the turn-off trip is judged and
 ignores the ring after turn-off; both times run out by themselves, so at DC
 the switch follows the comparator's decision. It was drawn, and extracted
 it turns on twice a period behind the coil at every corner and both locked
-points, but it is not landed (notes 18 to 23), so the IP's comparator still
-fires several times behind a coil.
+points. It was landed at commit 0e7fb11 with the hold of note 23 and the
+coil rows of note 25.
 
 18. A dwell latch left halfway
 ==============================
@@ -341,8 +341,8 @@ most 0.5 us or 0.25 us the same point gives two turn-ons a period and
 88.7 % efficiency. The rectify bench takes its longest step as the
 parameter tmax, which stays 1 us for the landed comparator.
 
-21. Turn-off trip less three sigma below zero (open on the landed comparator)
-=============================================================================
+21. Turn-off trip less three sigma below zero
+=============================================
 
 The turn-off trip must stay above zero over the mismatch spread, so that no
 part lets the current reverse at light load, while k times it, the anode
@@ -371,9 +371,10 @@ pair ratios were run with 30 fixed-seed samples of the offset bench:
   99.88 % of the forward charge through the channel. The sign-off's
   offset_margin row at all three corners passed on that drawing (note 23).
 
-So 31/36 meets the margin at every corner, but only with the dwell-latch
-comparator, which is not landed (note 23); the landed comparator keeps
-33/36 and the target stays in the pending list.
+So 31/36 meets the margin at every corner. With the dwell hold of note 23
+drawn, offset_margin reads +2.21, +0.91 and +3.87 mV at tt, ss_cold and
+ff_hot (``make test`` on commit d7a86a2), and the pair is landed at 31/36
+with it.
 
 (Runs of this note: ``signoff sim signoff/odiode.toml offset --corner C
 --samples 30 --seed 0`` and ``rectify --corner ff_hot --at freq=50 --at
@@ -416,8 +417,8 @@ go, and the rectify point at ss_cold, 2.0 V, 50 kOhm settles in seven runs
 at 95.62 % with two turn-ons a period (``signoff sim`` of each bench at
 that corner and point).
 
-23. A latch flipped in one step, with set and reset idle (open)
-================================================================
+23. A latch flipped in one step, with set and reset idle
+========================================================
 
 With note 22 mended, the coil rows at 2.75 V and 20 kOhm still printed no
 figure at tt and ss_cold (``signoff run signoff/odiode.toml --only spec`` on
@@ -479,10 +480,14 @@ terminals (inp from 2.22 to 0 V, inn from 0 to 2.19 V) while the coil
 carried 14 uA, and the coil, now driven the wrong way, built up to 2.3 mA,
 0.20 uC in that half wave against 0.11 uC. A coil at so low a current does
 not pin the terminals, so the cross-coupled converter has two states there
-as well, and the solver lands in the other one, as in note 19. That must be
-resolved too before the coil rows can be judged. The
-dwell latch and this hold stay on branch dwell-latch, with these fixes and
-runs.
+as well, and the solver lands in the other one, as in note 19. That is
+resolved in note 25.
+
+The hold is drawn (commit 5ca2315, the comparator's area unchanged at
+3,111.8 um2). With the coil rows of note 25, ``make test`` on commit
+d7a86a2 met every row at every corner, the coil rows included, and gave
+SIGNOFF PASS on all three configurations in 14 min 5 s. The dwell hold is
+landed.
 
 24. A model switch left half on at light load
 =============================================
