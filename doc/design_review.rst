@@ -688,7 +688,10 @@ yet.
        ff_hot. One step below, the switch never turns on and 23.95, 31.18
        and 22.11 % of the forward charge flows back, all of it while the
        gate rests low, with out at 1.05, 1.23 and 0.87 V (datasheet,
-       section 8).
+       section 8). With the dwell hold (``make datasheet`` in a clean clone
+       of commit 0e7fb11) the lowest amplitudes are the same; one step
+       below, 25.49 and 21.63 % flows back at tt and ff_hot, and at
+       ss_cold, 1.5 V the bench gave no figure.
 
 5. Findings on the plan's section 8
 ===================================

@@ -48,52 +48,57 @@ by Magic with capacitance only and wired by the schematic top level
 run on the same extracted blocks, and the model rows compare the Verilog-A
 model, calibrated on those blocks, with them. All figures in this section
 come from one `make datasheet` run, which makes the three sign-off runs, in
-a clean clone of commit 64fdc98 with an empty HOME on 2026-12-23
-(`spec/values.csv` of each), the run that made the datasheet; an earlier run
-on commit d9b43e4, whose circuit is the same but whose model lacked the
-comparator's own state and its currents near the trips, gave the same
-figures for every row but the model rows.
+a clean clone of commit 0e7fb11 with an empty HOME on 2026-12-23
+(`spec/values.csv` of each), the run that made the datasheet.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
-| efficiency_typical | at least 85 % | 95.96 % | tt amp=2.75 rload=20000 | met |
-| efficiency_high_amplitude | at least 75 % | 95.45 % | ff_hot amp=2.75 rload=20000 | met |
-| efficiency_low_amplitude | at least 75 % | 94.47 % | ff_hot amp=2.0 rload=50000 | met |
-| cold_start | at most 60 ms | 1.421 ms | ss_cold | met |
-| reverse_high_amplitude | at most 5 % | 0.01641 % | ss_cold amp=2.75 rload=20000 | met |
-| reverse_low_amplitude | at most 5 % | 0.006963 % | ss_cold amp=2.0 rload=50000 | met |
-| quiescent_current | at most 2 uA | 0.6988 uA | tt | met |
-| comparator_offset | -30 to 30 mV | -2.17 to 5.45 mV | tt, mean and 3 sigma of 30 samples | met |
-| model_agreement | -3 to 3 points | 0.0451 points | tt amp=2.75 rload=20000 | met |
-| function_typical | at least 2.1 V | 2.226 V | tt amp=2.75 rload=20000 | met |
-| function_corners | at least 1.6 V | 1.757 V | ff_hot amp=2.0 rload=50000 | met |
+| efficiency_typical | at least 85 % | 95.81 % | tt amp=2.75 rload=20000 | met |
+| efficiency_high_amplitude | at least 75 % | 95.25 % | ff_hot amp=2.75 rload=20000 | met |
+| efficiency_low_amplitude | at least 75 % | 93.77 % | ff_hot amp=2.0 rload=50000 | met |
+| cold_start | at most 60 ms | 1.422 ms | ss_cold | met |
+| reverse_high_amplitude | at most 5 % | 0.001727 % | tt amp=2.75 rload=20000 | met |
+| reverse_low_amplitude | at most 5 % | 0.003488 % | tt amp=2.0 rload=50000 | met |
+| quiescent_current | at most 2 uA | 0.6989 uA | tt | met |
+| comparator_offset | -30 to 30 mV | 2.21 to 9.42 mV | tt, mean and 3 sigma of 30 samples | met |
+| model_agreement | -3 to 3 points | 0.0614 points | tt amp=2.75 rload=20000 | met |
+| function_typical | at least 2.1 V | 2.219 V | tt amp=2.75 rload=20000 | met |
+| function_corners | at least 1.6 V | 1.736 V | ff_hot amp=2.0 rload=50000 | met |
 | single_pulse_high_amplitude | exactly 2 | 2 | every corner, amp=2.75 rload=20000 | met |
 | single_pulse_low_amplitude | exactly 2 | 2 | every corner, amp=2.0 rload=50000 | met |
 | bias_startup | at least 10 nA | 56.92 nA | ss_cold | met |
-| efficiency_typical_stretch | at least 90 % | 95.96 % | tt amp=2.75 rload=20000 | met (stretch) |
-| quiescent_current_stretch | at most 1 uA | 0.6988 uA | tt | met (stretch) |
+| efficiency_typical_stretch | at least 90 % | 95.81 % | tt amp=2.75 rload=20000 | met (stretch) |
+| quiescent_current_stretch | at most 1 uA | 0.6989 uA | tt | met (stretch) |
 
 The project adds rows of its own, also on the extracted leaf blocks. The two
 start rows run at ss_cold with the switch body diode modelled as the kit's
 vertical PNP, whose collector current is lost to the substrate. The model
 rows show that the model is not tuned to the locked point alone, and that
 its fitted turn-off trip lies above zero; the loss row holds the datasheet's
-loss budget to the input energy.
+loss budget to the input energy. The coil rows run the rectify bench with
+the generator as a coil, and offset_margin holds the turn-off trip less
+three sigma of 30 mismatch samples above zero at every corner.
 
 | Row | Limit | Worst figure | Where | Status |
 |-----|-------|--------------|-------|--------|
-| restart_after_decay | at most 20 ms | 1.374 ms | ss_cold | met |
-| cold_start_body_pnp | at most 60 ms | 1.402 ms | ss_cold | met |
-| idle_current_on_state | at most 2 uA | 1.047 uA | ff_hot temp=85 vdd=3.3 | met |
-| light_load_reverse | at most 5 % | 0.0720 % | ss_cold amp=2.75 periods=8 rload=1000000 | met |
-| light_load_pulses | at most 2 | 2 | tt amp=2.0 periods=8 rload=200000 | met |
-| loss_closure | -0.5 to 0.5 % | -7.2e-11 % | tt amp=2.75 rload=20000 | met |
-| model_agreement_light | -3 to 3 points | 0.0444 points | tt, 2.0 V peak, 50 kOhm | met |
-| model_agreement_source | -3 to 3 points | 0.0384 points | tt, 2.75 V peak behind 5 kOhm | met |
-| model_agreement_200k | -1 to 1 points | 0.446 points | tt, 2.75 V peak, 200 kOhm | met |
-| model_agreement_1meg | -1 to 1 points | 0.637 points | tt, 2.75 V peak, 1 MOhm | met |
-| model_coldstart | -20 to 20 % | -0.214 % | tt, 2.0 V peak, 168 Hz, 2.05 kOhm, 100 nF | met |
-| model_turnoff_trip | at least 0 mV | 2.52 mV | tt amp=2.75 rload=20000 | met |
+| restart_after_decay | at most 20 ms | 2.346 ms | ss_cold | met |
+| cold_start_body_pnp | at most 60 ms | 1.403 ms | ss_cold | met |
+| idle_current_on_state | at most 2 uA | 1.048 uA | ff_hot temp=85 vdd=3.3 | met |
+| quiescent_current_held | at most 0.7 uA | 0.6989 uA | tt | met |
+| light_load_reverse | at most 5 % | 0.0703 % | ss_cold amp=2.75 periods=8 rload=1000000 | met |
+| light_load_pulses | at most 2 | 2 | tt amp=2.0 periods=8 rload=200000, the highest of 12 | met |
+| coil_pulses_high | exactly 2 | 2 | every corner, 2.75 V peak, 20 kOhm, 32 mH and 20 pF behind 1 kOhm | met |
+| coil_pulses_low | exactly 2 | 2 | every corner, 2.0 V peak, 50 kOhm, the same coil | met |
+| coil_forward_high | at least 95 % | 99.88 % | ff_hot, 2.75 V peak, 20 kOhm, the same coil | met |
+| coil_forward_low | at least 95 % | 99.43 % | ff_hot, 2.0 V peak, 50 kOhm, the same coil | met |
+| offset_margin | at least 0 mV | 0.909 mV | ss_cold, mean less 3 sigma of 30 samples | met |
+| loss_closure | -0.5 to 0.5 % | 1.2e-10 % | tt amp=2.75 rload=20000 | met |
+| model_agreement_light | -3 to 3 points | 0.0650 points | tt, 2.0 V peak, 50 kOhm | met |
+| model_agreement_source | -3 to 3 points | 0.0401 points | tt, 2.75 V peak behind 5 kOhm | met |
+| model_agreement_200k | -1 to 1 points | 0.893 points | tt, 2.75 V peak, 200 kOhm | met |
+| model_agreement_1meg | -1 to 1 points | 0.816 points | tt, 2.75 V peak, 1 MOhm, 32 periods | met |
+| model_coldstart | -20 to 20 % | -0.256 % | tt, 2.0 V peak, 168 Hz, 2.05 kOhm, 100 nF | met |
+| model_turnoff_trip | at least 0 mV | 6.03 mV | tt amp=2.75 rload=20000 | met |
 
 The drawn blocks and the drawn top level are signed off in their own
 configurations, with zero DRC errors in the kit's KLayout deck and in Magic's
@@ -107,8 +112,11 @@ drawn rectifier, top-level wiring included, has one row at tt.
 | switch_resistance | at most 300 Ohm | 239.5 Ohm | ss_cold | met |
 | driver_gate_rise | at most 0.5 us | 0.2244 us | tt | met |
 | bias_block_startup | at least 10 nA | 56.92 nA | ss_cold | met |
-| comparator_turnon | 60 to 150 mV | 125.7 mV | ff_hot | met |
-| top_efficiency | at least 85 % | 95.96 % | tt amp=2.75 rload=20000 | met |
+| comparator_turnon | 120 to 250 mV | 151.0 mV | ss_cold | met |
+| comparator_min_on | 40 to 120 us | 52.92 us | ff_hot | met |
+| comparator_min_off | 60 to 250 us | 85.35 us | ff_hot | met |
+| comparator_area | at most 3119 um2 | 3112 um2 | drawn comparator | met |
+| top_efficiency | at least 85 % | 95.81 % | tt amp=2.75 rload=20000 | met |
 
 The sign-off prints SIGNOFF PASS for `signoff/odiode.toml`,
 `signoff/odiode_blocks.toml` and `signoff/odiode_top.toml` in that run. The
