@@ -572,3 +572,19 @@ points with the exponential law and +1.46 with the inversion law
 (transistors 73.56 % with 46 turn-ons, against 74.56 % over eight periods),
 where its row over eight periods read +0.64 points. That comparator's
 model row stood on eight periods only.
+
+27. A restart at tt that hovers at the 1.6 V floor (open)
+=========================================================
+
+With the dwell hold landed, ``make restart`` at tt (``signoff sim
+signoff/odiode.toml restart --corner tt`` in a fresh clone of commit
+2e8cfbb) printed 29.35 ms, against the 20 ms of restart_after_decay, a row
+taken at ss_cold alone, where it reads 2.35 ms. The switch fires twice a
+period from the first millisecond. The restart bench holds a 100 nF buffer
+at 2.0 V peak behind 1 kOhm into 50 kOhm, so out droops some 0.26 V
+between turn-ons, and with the turn-on trip raised to 180 mV its peak
+settles at 1.86 V instead of about 1.94 V. Its lowest point each period
+then sits at 1.597 to 1.60 V, and the start time, the first time out stays
+above 1.6 V for a period, is set by where that ripple falls. The trip is
+what holds the coil and the 5 kOhm source (note 21), so the restart at tt
+stays open in the pending list.

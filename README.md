@@ -270,7 +270,11 @@ locked corners (slow and hot, fast and cold at 1.6 V, fast and hot at
 
 Other targets are `make coldstart CORNER=ss TEMP=-20`, `make offset` (300
 fixed-seed mismatch samples of the comparator, with mean and sigma),
-`make quiescent`, `make bias`, `make restart` and `make picture`.
+`make quiescent`, `make bias`, `make restart` and `make picture`. `make
+restart` runs at tt unless CORNER and TEMP are given, and there it exits
+non-zero, since its figure misses the 20 ms of restart_after_decay, a row of
+ss_cold (failure note 27 and the pending list); `make restart CORNER=ss
+TEMP=-20` runs the row's corner.
 
 ## 5 Tools
 
