@@ -650,11 +650,12 @@ yet.
        points, with 99.43 to 99.95 % of the forward charge through the
        channel, and offset_margin reads +2.21, +0.91 and +3.87 mV at tt,
        ss_cold and ff_hot (``make test`` on commit d7a86a2, SIGNOFF PASS
-       on all three configurations). ``make mismatch`` on it was stopped
-       after 19 of 30 samples at ss_cold, 50 Hz behind 5 kOhm, each with
-       two turn-ons a period; the rest of its guards and ``make
-       crossings`` are not yet rerun on it (section 3 and the pending
-       list).
+       on all three configurations). ``make mismatch`` on it, stopped
+       after its two 50 Hz points, still gave four turn-ons a period in
+       three of 30 samples and six in one at ff_hot, 50 Hz behind 5 kOhm
+       (failure note 28), so RV5 stays open there. Its 1 MOhm guards and
+       ``make crossings`` are not yet rerun on it (section 3 and the
+       pending list).
    * - RV6
      - ``make sim CORNER=tt`` failed as the first command in a fresh clone,
        because the bench targets did not build the layout and model.

@@ -588,3 +588,24 @@ then sits at 1.597 to 1.60 V, and the start time, the first time out stays
 above 1.6 V for a period, is set by where that ripple falls. The trip is
 what holds the coil and the 5 kOhm source (note 21), so the restart at tt
 stays open in the pending list.
+
+28. Re-firing at 50 Hz behind 5 kOhm under mismatch at ff_hot (open)
+====================================================================
+
+``make mismatch`` on the landed dwell-hold comparator (a clean clone of
+commit 8d433af, the same circuit, stopped after its two 50 Hz points)
+gave at ff_hot, 2.75 V, 50 Hz behind 5 kOhm: 25 of 30 samples with two
+turn-ons a period, three with four, one with six, and one whose out
+drifted 0.33 mV a period, so that it gave no figure. Every figure kept at
+least 99.82 % of the forward charge through the channel, so the extra
+turn-ons cost little charge. At ss_cold the nominal run and the 23 samples
+that finished turned on twice with at least 99.93 %; the other seven timed
+out at the bench's 30-minute limit while the run was paused for the
+sign-off's own runs, which says nothing of the circuit. The comparator
+before the dwell hold gave one sample of 30 with four turn-ons at ff_hot.
+At 50 Hz behind 5 kOhm the current falls slowly, and the anode jump after
+turn-off, k times the turn-off trip with k near 31, outlasts the 85 us
+minimum off time of ff_hot; a sample whose turn-off trip is high then
+jumps above its turn-on trip once the off time runs out. A longer off
+time at ff_hot or a lower k (a wider switch) must close the window; that
+is the next step, and the guard stays in the pending list.
