@@ -133,9 +133,10 @@ built. Under 30-sample mismatch of the extracted blocks, one run of 180 at
 a 1 MOhm load (ss_cold, 2.75 V) returns 7.88 % of its forward charge
 against 5 % (design review, section 3, and failure note 16), while up to a
 5 kOhm source every one of 540 mismatch runs turns the switch on twice a
-period. Those mismatch runs are of the comparator before the dwell hold,
-and the pending list says which guards have not been rerun on it and
-their state. This IP has no logic, so it has no logic bench, flow or logic
+period. Those mismatch runs are of the comparator before the dwell hold.
+On the landed comparator, 4 of 30 mismatch samples at ff_hot, 50 Hz behind
+5 kOhm, turn the switch on four or six times a period (failure note 28),
+and the pending list gives that guard and the ones not yet rerun. This IP has no logic, so it has no logic bench, flow or logic
 fault.
 
 ## 2 Layout
