@@ -821,13 +821,17 @@ proc sheet::hold_table {path} {
     table {Corner {Current at 1.6 V (uA)} {Current at 2.2 V (uA)} {Hold, 2.2 to 1.6 V (s)}} $rows
 }
 
-# One burst on the transistors against the model, in a sentence
+# One burst on the transistors against the model, in a sentence. The burst
+# check of model/sweep.tcl presets the buffer at time zero and starts the
+# burst 50 ms later (its @FIRST@), after the buffer has charged under the
+# sleep current of model/decks/burst.sp.
 proc sheet::burst_check {path} {
     variable burst_check_header
     set numbers [single_record $path $burst_check_header {burst checks}]
     dict with numbers {}
     return "One burst on the transistors at [fixed $amp_v 2] V peak and [figure $freq_hz] Hz,\
-            from the buffer preset to 0.9 times the amplitude, takes the buffer down to\
+            started 50 ms after the buffer is preset to 0.9 times the amplitude, once it\
+            has charged under the 2 uA sleep current, takes the buffer down to\
             [fixed $transistor_lowest_v 3] V, against [fixed $model_lowest_v 3] V on the model\
             ([fixed $error_mv 1] mV)."
 }

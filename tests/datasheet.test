@@ -469,7 +469,7 @@ test datasheet-7.7 {one burst on the transistors against the model} -body {
 "amp_v,freq_hz,model_lowest_v,transistor_lowest_v,error_mv
 2.75,500,2.3012,2.2987,2.5
 "]
-} -result {One burst on the transistors at 2.75 V peak and 500 Hz, from the buffer preset to 0.9 times the amplitude, takes the buffer down to 2.299 V, against 2.301 V on the model (2.5 mV).}
+} -result {One burst on the transistors at 2.75 V peak and 500 Hz, started 50 ms after the buffer is preset to 0.9 times the amplitude, once it has charged under the 2 uA sleep current, takes the buffer down to 2.299 V, against 2.301 V on the model (2.5 mV).}
 
 test datasheet-7.8 {a failed burst check fails} -body {
     sheet::burst_check [write_file [file join $scratch burst_check.csv] \
