@@ -48,7 +48,7 @@ by Magic with capacitance only and wired by the schematic top level
 run on the same extracted blocks, and the model rows compare the Verilog-A
 model, calibrated on those blocks, with them. All figures in this section
 come from one `make datasheet` run, which makes the three sign-off runs, in
-a clean clone of commit 0e7fb11 with an empty HOME on 2026-12-23
+a clean clone of commit b6b5e33 with an empty HOME on 2026-12-23
 (`spec/values.csv` of each), the run that made the datasheet.
 
 | Row | Limit | Worst figure | Where | Status |
