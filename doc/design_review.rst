@@ -208,13 +208,17 @@ table.
      - Same as RV1.
      - Rows light_load_reverse and light_load_pulses at 200 kOhm and 1 MOhm,
        both amplitudes, every corner, over eight periods, hold on the
-       nominal circuit (figures in the README's results). Under mismatch
-       (``make mismatch`` on commit 6eef717, section 3) 179 of 180 runs at
+       nominal circuit (figures in the README's results). Under mismatch,
+       on the comparator before the dwell hold (``make mismatch`` on
+       commit 6eef717, section 3), 179 of 180 runs at
        1 MOhm stay under 5 % reverse charge and all give at most two
        turn-ons a period; sample 20 at ss_cold, 2.75 V gives 7.88 %. Six
        attempts (failure notes 15 and 16) show that the window between this
        tail and re-firing at 5 kOhm needs a smaller offset spread than the
        present input pair gives, so this guard stays in the pending list.
+       On the dwell-hold comparator (the same 1 MOhm runs on commit
+       eb176e2, section 3) 5 of 30 samples at ss_cold, 2.75 V exceed 5 %,
+       worst 61.21 %, so the guard fails there (failure note 29).
    * - RV3
      - At a 1 MOhm load 7 of 30 samples gave no figure, because the preset
        search overshot and the drift gate refused the run.
@@ -606,6 +610,18 @@ below out, 17 us after the current reversed (the sample rerun alone with
 anode saved), so its turn-off trip lies in the low tail. That guard stays in
 the pending list (RV2 and failure note 16).
 
+The table above is of the comparator before the dwell hold. On the landed
+dwell-hold comparator the six 1 MOhm points ran again with the same
+commands and seeds in a fresh clone of commit eb176e2 (``signoff sim
+signoff/odiode.toml rectify --samples 30 --seed 0 --corner C --at amp=A
+--at rload=1e6 --at periods=8``, tallied with ``measure/samples.tcl`` as
+``make mismatch-tally`` does). Every run printed its figures and turned the
+switch on at most twice a period. At ss_cold and 2.75 V five samples exceed
+5 % reverse charge: samples 2, 6, 22, 9 and 10 at 61.21, 57.60, 45.00,
+27.97 and 9.32 %, against 0.07 % for the nominal run. The worst of the other
+five points is 4.90 % (ss_cold, 2.0 V, sample 2 again); at tt and ff_hot no
+run exceeds 0.08 %. The guard fails (RV2, failure note 29).
+
 The offset bench with 30 samples at each corner (same run) gives turn-on trips
 of 91.2 to 113.6 mV at tt, 73.4 to 93.7 mV at ss_cold and 112.0 to 136.7 mV
 at ff_hot, all below the 150 mV of the offset ramp, and turn-off trips of
@@ -653,9 +669,10 @@ yet.
        on all three configurations). ``make mismatch`` on it, stopped
        after its two 50 Hz points, still gave four turn-ons a period in
        three of 30 samples and six in one at ff_hot, 50 Hz behind 5 kOhm
-       (failure note 28), so RV5 stays open there. Its 1 MOhm guards and
-       ``make crossings`` are not yet rerun on it (section 3 and the
-       pending list).
+       (failure note 28), so RV5 stays open there. Its 1 MOhm guards,
+       rerun on commit eb176e2, fail at ss_cold, 2.75 V (RV2 and failure
+       note 29); ``make crossings`` is not yet rerun on it (section 3 and
+       the pending list).
    * - RV6
      - ``make sim CORNER=tt`` failed as the first command in a fresh clone,
        because the bench targets did not build the layout and model.

@@ -609,3 +609,31 @@ minimum off time of ff_hot; a sample whose turn-off trip is high then
 jumps above its turn-on trip once the off time runs out. A longer off
 time at ff_hot or a lower k (a wider switch) must close the window; that
 is the next step, and the guard stays in the pending list.
+
+29. Light-load reverse charge under mismatch at ss_cold (open)
+===============================================================
+
+The 1 MOhm guards of ``make mismatch`` ran on the landed dwell-hold
+comparator in a fresh clone of commit eb176e2 (``signoff sim
+signoff/odiode.toml rectify --samples 30 --seed 0 --corner C --at amp=A
+--at rload=1e6 --at periods=8`` at the three corners and both amplitudes).
+At ss_cold and 2.75 V, 5 of 30 samples return more than 5 % of their
+forward charge: samples 2, 6, 22, 9 and 10 at 61.21, 57.60, 45.00, 27.97
+and 9.32 %, against 0.07 % for the nominal run; almost all of it flows
+while the gate is low. The same samples 2 and 6 give 4.90 and 2.05 % at
+2.0 V, and at tt and ff_hot no run exceeds 0.08 %. Every run turns on at
+most twice a period. The comparator before the dwell hold gave 7.88 % in
+one run of 180 (note 16).
+
+In sample 2 at 2.75 V the switch turns on at the peak with 125 uA, the
+current reverses 103 us later, and the switch stays on for 61 us more, until
+anode is 33 mV below out; that half wave delivers 8.5 nC and returns 5.3 nC
+(read from the sample's rectify.dat over its last period). The offset
+bench with the same 30 seeds at ss_cold (``signoff sim signoff/odiode.toml
+offset --corner ss_cold --samples 30 --seed 0``, same clone) puts the
+turn-off trips of samples 2, 6, 22, 9 and 10 at +6.16, +4.15, +7.03,
++4.01 and +2.94 mV, all above zero and within the 2.86 to 7.20 mV of the
+30 samples. So on a slow ramp these samples turn off before the current
+reverses, and the late turn-off at 1 MOhm comes from the way the light-load
+crossing is driven, not from a static offset. That mechanism has not been
+found. The guard stays in the pending list.

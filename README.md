@@ -129,14 +129,16 @@ switch and a timer capacitor drawn too small in the blocks, and a probe
 label made a LEF pin in the top level, whose configuration also judges the LEF abstract (signoff's `lef`
 check). Only a last line of SIGNOFF PASS is signed off. `signoff/pending`,
 which `make test` prints after the three runs, holds items of the project's own that are not met or not
-built. Under 30-sample mismatch of the extracted blocks, one run of 180 at
-a 1 MOhm load (ss_cold, 2.75 V) returns 7.88 % of its forward charge
-against 5 % (design review, section 3, and failure note 16), while up to a
-5 kOhm source every one of 540 mismatch runs turns the switch on twice a
-period. Those mismatch runs are of the comparator before the dwell hold.
-On the landed comparator, 4 of 30 mismatch samples at ff_hot, 50 Hz behind
-5 kOhm, turn the switch on four or six times a period (failure note 28),
-and the pending list gives that guard and the ones not yet rerun. This IP has no logic, so it has no logic bench, flow or logic
+built. Under 30-sample mismatch of the extracted blocks on the comparator
+before the dwell hold, one run of 180 at a 1 MOhm load (ss_cold, 2.75 V)
+returned 7.88 % of its forward charge against 5 % (design review, section
+3, and failure note 16), and up to a 5 kOhm source every one of 540 runs
+turned the switch on twice a period; those 500 Hz source points have not
+been rerun on the landed comparator. On the landed comparator, 4 of 30
+mismatch samples at ff_hot, 50 Hz behind 5 kOhm, turn the switch on four
+or six times a period (failure note 28), and at a 1 MOhm load at ss_cold
+and 2.75 V, 5 of 30 samples return more than 5 % of their forward charge,
+worst 61.21 % (failure note 29). The pending list gives both guards. This IP has no logic, so it has no logic bench, flow or logic
 fault.
 
 ## 2 Layout
